@@ -1,0 +1,97 @@
+* Retlag common-mode loop gain, both sections
+* ============================================================================
+* cmfb.sp - common-mode loop gain by voltage injection
+* ============================================================================
+* The tap is assembled from its blocks as in retlag_tap, with a series source
+* between each section output and its own loop's output sense. The section
+* output is a follower (about 3 kOhm) and the sense input is 100 kOhm or more,
+* so voltage injection alone is accurate to about 3 percent in gain.
+.param vdd=1.2
+.param fbit=0 rbit=0 loop1=1 loop2=0
+
+* supply and codes
+vsupply vdd 0 {vdd}
+vf4 f4 0 {vdd*fbit}
+vf3 f3 0 {vdd*fbit}
+vf2 f2 0 {vdd*fbit}
+vf1 f1 0 {vdd*fbit}
+vf0 f0 0 {vdd*fbit}
+vr3 r3 0 {vdd}
+vr2 r2 0 0
+vr1 r1 0 0
+vr0 r0 0 0
+
+* source at VCM through its own resistance
+ecm cmref 0 vcm 0 1
+rsp cmref inp 1k
+rsn cmref inn 1k
+
+* blocks, joined as in retlag_tap
+xbias  vdd 0 vcm irefdac irefbuf bias
+xfdac  vdd 0 irefdac f0 f1 f2 f3 f4 if1 if2 ifr freq_dac
+xrdac  vdd 0 ifr r0 r1 r2 r3 ir1 ir2 ratio_dac
+xsec1  vdd 0 inp inn s1p s1n g1p g1n d1p d1n if1 ir1 allpass
+xcm1   vdd 0 inp inn k1p k1n g1p g1n d1p d1n if1 cmfb
+xsec2  vdd 0 s1p s1n s2p s2n g2p g2n d2p d2n if2 ir2 allpass
+xcm2   vdd 0 s1p s1n k2p k2n g2p g2n d2p d2n if2 cmfb
+xbuf   vdd 0 s2p s2n outp outn irefbuf buffer
+xloadp outp 0 cap_cmim w=25.8u l=25.8u
+xloadn outn 0 cap_cmim w=25.8u l=25.8u
+
+* common-mode injection, one loop at a time
+vk1p k1p s1p dc 0 ac {loop1}
+vk1n k1n s1n dc 0 ac {loop1}
+vk2p k2p s2p dc 0 ac {loop2}
+vk2n k2n s2n dc 0 ac {loop2}
+
+.option method=gear reltol=1e-4
+.control
+* FCODE 0, loop 1
+ac dec 40 1k 2g
+let loop = -v(s1p) / v(k1p)
+meas ac ugf when vdb(loop)=0 fall=1
+let phase = 180 / pi * cph(loop)
+meas ac lag find phase at=ugf
+let pm_deg = 180 + lag
+let dc_gain_db = vdb(loop)[0]
+print pm_deg dc_gain_db ugf
+
+* FCODE 0, loop 2
+alterparam loop1=0
+alterparam loop2=1
+reset
+ac dec 40 1k 2g
+let loop = -v(s2p) / v(k2p)
+meas ac ugf when vdb(loop)=0 fall=1
+let phase = 180 / pi * cph(loop)
+meas ac lag find phase at=ugf
+let pm_deg = 180 + lag
+let dc_gain_db = vdb(loop)[0]
+print pm_deg dc_gain_db ugf
+
+* FCODE 31, loop 2
+alterparam fbit=1
+reset
+ac dec 40 1k 2g
+let loop = -v(s2p) / v(k2p)
+meas ac ugf when vdb(loop)=0 fall=1
+let phase = 180 / pi * cph(loop)
+meas ac lag find phase at=ugf
+let pm_deg = 180 + lag
+let dc_gain_db = vdb(loop)[0]
+print pm_deg dc_gain_db ugf
+
+* FCODE 31, loop 1
+alterparam loop1=1
+alterparam loop2=0
+reset
+ac dec 40 1k 2g
+let loop = -v(s1p) / v(k1p)
+meas ac ugf when vdb(loop)=0 fall=1
+let phase = 180 / pi * cph(loop)
+meas ac lag find phase at=ugf
+let pm_deg = 180 + lag
+let dc_gain_db = vdb(loop)[0]
+print pm_deg dc_gain_db ugf
+.endc
+.end

@@ -1,0 +1,70 @@
+* Retlag bias start-up from a supply ramp
+* ============================================================================
+* startup.sp - supply ramps from zero, fast and slow
+* ============================================================================
+.include ../cells/retlag_tap.spice
+.param vdd=1.2
+.param ramp=1u
+
+* supply and reset codes (FCODE 16, RCODE 8) rise together from zero
+vsupply vdd 0 dc {vdd} pwl 0 0 {ramp} {vdd}
+vf4 f4 0 dc {vdd} pwl 0 0 {ramp} {vdd}
+vf3 f3 0 0
+vf2 f2 0 0
+vf1 f1 0 0
+vf0 f0 0 0
+vr3 r3 0 dc {vdd} pwl 0 0 {ramp} {vdd}
+vr2 r2 0 0
+vr1 r1 0 0
+vr0 r0 0 0
+
+* source at VCM through its own resistance
+ecm cmref 0 vcm 0 1
+rsp cmref inp 1k
+rsn cmref inn 1k
+
+xdut vdd 0 inp inn outp outn vcm f4 f3 f2 f1 f0 r3 r2 r1 r0 retlag_tap
+xloadp outp 0 cap_cmim w=25.8u l=25.8u
+xloadn outn 0 cap_cmim w=25.8u l=25.8u
+
+.option method=gear reltol=1e-4
+.control
+* operating point at full supply (the dc values), the current the ramps must reach
+op
+let supply_op_ua = -1e6 * i(vsupply)
+let vcm_op = v(vcm)
+print supply_op_ua vcm_op
+
+* fast ramp: 1 us, then 4 us to settle
+tran 5n 5u 0 10n uic
+meas tran supply_end avg i(vsupply) from=4.5u to=5u
+let supply_ua = -1e6 * supply_end
+meas tran vcm_end find v(vcm) at=5u
+let started = 0
+let supply_error = abs(supply_ua / op1.supply_op_ua - 1)
+let vcm_error = abs(vcm_end - op1.vcm_op)
+if supply_error lt 0.02
+  if vcm_error lt 0.01
+    let started = 1
+  end
+end
+print started supply_ua vcm_end
+
+* slow ramp: 200 us, then 20 us to settle
+alterparam ramp=200u
+reset
+tran 50n 220u 0 200n uic
+meas tran supply_end avg i(vsupply) from=215u to=220u
+let supply_ua = -1e6 * supply_end
+meas tran vcm_end find v(vcm) at=220u
+let started = 0
+let supply_error = abs(supply_ua / op1.supply_op_ua - 1)
+let vcm_error = abs(vcm_end - op1.vcm_op)
+if supply_error lt 0.02
+  if vcm_error lt 0.01
+    let started = 1
+  end
+end
+print started supply_ua vcm_end
+.endc
+.end

@@ -1,0 +1,175 @@
+# ============================================================================
+# tapbench.py - trimmed command benches of the tap
+# ============================================================================
+
+import sys
+
+import numpy as np
+
+from retlag import measure
+from tapsim import control, fixture, printed, simulate, table, trim, conditions, bits
+
+F90_LIMIT_PCT = 2.0
+FLATNESS_LIMIT_DB = 0.4
+COMMON_OFFSETS = (-0.03, 0.03)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def trimmed(run):
+    result = trim(run)
+    report("fcode", result.fcode)
+    report("rcode", result.rcode)
+    report("trim_measurements", result.measurements)
+    report("trim_phase_deg", result.phase_error_deg)
+    report("trim_ratio_db", result.gain_ratio_db)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# ac: section 90-degree frequencies and tap flatness
+# ----------------------------------------------------------------------------
+
+def sweep(run, name, codes, common_offset=0.0):
+    analyses = [
+        "op",
+        "ac dec 40 100k 30meg",
+        "let vin = v(inp) - v(inn)",
+        "let s1 = (v(xdut.s1p) - v(xdut.s1n)) / vin",
+        "let s2 = (v(xdut.s2p) - v(xdut.s2n)) / (v(xdut.s1p) - v(xdut.s1n))",
+        "let tap = (v(outp) - v(outn)) / vin",
+        f"wrdata {name}.dat real(s1) imag(s1) real(s2) imag(s2) real(tap) imag(tap)",
+    ]
+    simulate(run, name, fixture(run, codes.fcode, codes.rcode, common_offset=common_offset) + control(analyses))
+    frequency, columns = table(run["folder"] / f"{name}.dat", 6)
+    return frequency, [columns[0] + 1j * columns[1], columns[2] + 1j * columns[3], columns[4] + 1j * columns[5]]
+
+
+def ac():
+    run = conditions()
+    codes = trimmed(run)
+
+    frequency, (first, second, tap) = sweep(run, "ac", codes)
+    errors = [measure.f90_error_pct(measure.f90_hz(frequency, section)) for section in (first, second)]
+    ripple = measure.ripple_db(frequency, tap)
+    for error in errors:
+        report("f90_error_pct", error)
+    report("ripple_db", ripple)
+    report("meets", int(max(errors) <= F90_LIMIT_PCT and ripple <= FLATNESS_LIMIT_DB))
+    report("flat_gain_db", 20 * np.log10(abs(np.interp(1e6, frequency, np.abs(tap)))))
+    for index, section in enumerate((first, second), start=1):
+        report(f"f90_section{index}_mhz", measure.f90_hz(frequency, section) / 1e6)
+
+    # Input common mode at the edges of its range
+    shifted, flatness = [], []
+    for offset in COMMON_OFFSETS:
+        label = f"ac_cm{'minus' if offset < 0 else 'plus'}"
+        frequency, (first, second, tap) = sweep(run, label, codes, offset)
+        shifted += [measure.f90_error_pct(measure.f90_hz(frequency, section)) for section in (first, second)]
+        flatness.append(measure.ripple_db(frequency, tap))
+    report("f90_cm_error_pct", max(shifted))
+    report("ripple_cm_db", max(flatness))
+
+
+# ----------------------------------------------------------------------------
+# thd: 2 MHz, 100 mVpp differential, codes held
+# ----------------------------------------------------------------------------
+
+THD_HZ = 2e6
+THD_AMPLITUDE = 0.05
+THD_PERIODS = 12
+THD_MEASURED = 4
+
+
+def thd():
+    run = conditions()
+    codes = trimmed(run)
+    stop = THD_PERIODS / THD_HZ
+    stimulus = f"sin(0 {THD_AMPLITUDE} {THD_HZ:g})"
+    analyses = [
+        f"tran 0.5n {stop:g} 0 0.5n",
+        "let vout = v(outp) - v(outn)",
+        "wrdata thd.dat vout",
+    ]
+    simulate(run, "thd", fixture(run, codes.fcode, codes.rcode, stimulus=stimulus) + control(analyses))
+    time, (output,) = table(run["folder"] / "thd.dat", 1)
+    report("thd_dbc", measure.thd_dbc(time, output, THD_HZ, periods=THD_MEASURED))
+
+
+# ----------------------------------------------------------------------------
+# noise: input-referred, 0.5 to 10 MHz
+# ----------------------------------------------------------------------------
+
+def noise():
+    run = conditions()
+    codes = trimmed(run)
+    analyses = [
+        "op",
+        "noise v(outp, outn) vsig dec 40 100k 30meg",
+        "setplot noise1",
+        "wrdata noise.dat inoise_spectrum",
+    ]
+    simulate(run, "noise", fixture(run, codes.fcode, codes.rcode) + control(analyses))
+    frequency, (density,) = table(run["folder"] / "noise.dat", 1)
+    report("vin_uvrms", measure.integrated_uvrms(frequency, density))
+
+
+# ----------------------------------------------------------------------------
+# power: idle supply power from a transient
+# ----------------------------------------------------------------------------
+
+POWER_STOP = 2e-6
+POWER_FROM = 1e-6
+
+
+def power():
+    run = conditions()
+    codes = trimmed(run)
+    analyses = [
+        f"tran 2n {POWER_STOP:g}",
+        "wrdata power.dat i(vsupply)",
+    ]
+    simulate(run, "power", fixture(run, codes.fcode, codes.rcode) + control(analyses))
+    time, (current,) = table(run["folder"] / "power.dat", 1)
+    report("power_mw", measure.mean_power_mw(time, current, run["vdd"], POWER_FROM, POWER_STOP))
+    report("supply_ua", abs(np.mean(current[time >= POWER_FROM])) * 1e6)
+
+
+# ----------------------------------------------------------------------------
+# tap: whole tap from power-up with a 5 MHz tone
+# ----------------------------------------------------------------------------
+
+TONE_HZ = 5e6
+RAMP = 1e-6
+TAP_STOP = 8e-6
+TAP_PERIODS = 10
+
+
+def tap():
+    run = conditions()
+    codes = trimmed(run)
+
+    # Supply and code pins rise together from zero
+    supply = f"pwl 0 0 {RAMP:g} {{vdd}}"
+    pins = lambda level: f"pwl 0 0 {RAMP:g} {{vdd*{level}}}"
+    stimulus = f"sin(0 {THD_AMPLITUDE} {TONE_HZ:g})"
+    analyses = [
+        f"tran 1n {TAP_STOP:g} 0 1n uic",
+        "let vin = v(inp) - v(inn)",
+        "let vout = v(outp) - v(outn)",
+        "wrdata tap.dat vin vout",
+    ]
+    text = fixture(run, codes.fcode, codes.rcode, supply=supply, codes=pins, stimulus=stimulus)
+    simulate(run, "tap", text + control(analyses))
+    time, (vin, vout) = table(run["folder"] / "tap.dat", 2)
+    report("phase_error_deg", measure.phase_lag_error_deg(time, vin, vout, TONE_HZ, TAP_PERIODS))
+
+
+BENCHES = {"ac": ac, "thd": thd, "noise": noise, "power": power, "tap": tap}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: tapbench.py {' | '.join(BENCHES)}")
+    BENCHES[sys.argv[1]]()

@@ -1,0 +1,233 @@
+# ============================================================================
+# trim.py - frequency and flatness trim of the tap
+# ============================================================================
+
+import math
+import numbers
+from collections.abc import Mapping
+from dataclasses import dataclass
+
+import numpy
+
+
+# ---------------------------------------------------------------------------
+# Constants
+# ---------------------------------------------------------------------------
+
+PHASE_HZ = 5e6
+HIGH_HZ  = 10e6
+LOW_HZ   = 200e3
+
+FCODE_TOP    = 31
+RCODE_TOP    = 15
+RCODE_CENTRE = 8
+
+# Buffer lag at 5 MHz, from Retlag Architecture, section 5.3 Trim and matching.
+BUFFER_LAG_DEG = 1.4
+
+# The phase of -H is trimmed, so the target sits near 0 degrees. The tap's own
+# phase lies on the 180-degree cut of numpy.angle and flips sign between codes.
+PHASE_TARGET_DEG = -BUFFER_LAG_DEG / 2
+RATIO_TARGET_DB  = 0.0
+
+# The searches take at most 7 and 5 new readings, so a revisit of 8 codes
+# keeps the worst case at the limit. Errors within TIE go to the lower code.
+MEASUREMENT_LIMIT   = 20
+PHASE_TOLERANCE_DEG = 0.05
+RATIO_TOLERANCE_DB  = 0.01
+REVISIT_SPAN        = 8
+TIE                 = 1e-9
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+@dataclass
+class TrimResult:
+    fcode:           int
+    rcode:           int
+    measurements:    int
+    phase_error_deg: float
+    gain_ratio_db:   float
+    measured:        list
+
+
+# ---------------------------------------------------------------------------
+# Readings
+# ---------------------------------------------------------------------------
+
+def _pair(fcode, rcode):
+    return f"FCODE {fcode}, RCODE {rcode}"
+
+
+def _frequency_name(frequency):
+    return f"{frequency / 1e6:g} MHz"
+
+
+def _lookup(response, frequency):
+    if frequency in response:
+        return True, response[frequency]
+    for key, value in response.items():
+        if isinstance(key, numbers.Real) and not isinstance(key, bool):
+            if math.isclose(float(key), frequency, rel_tol=1e-6):
+                return True, value
+    return False, None
+
+
+def _reading(response, frequency, fcode, rcode):
+    where = f"{_pair(fcode, rcode)}: reading at {_frequency_name(frequency)}"
+
+    found, value = _lookup(response, frequency)
+    if not found or value is None:
+        raise TrimError(f"{_pair(fcode, rcode)}: no reading at {_frequency_name(frequency)}")
+    if isinstance(value, bool) or not isinstance(value, numbers.Complex):
+        raise TrimError(f"{where} is {type(value).__name__}, not a complex number")
+
+    value = complex(value)
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise TrimError(f"{where} is not finite ({value})")
+    if value == 0:
+        raise TrimError(f"{where} has zero magnitude")
+    return value
+
+
+def _figures(response, fcode, rcode):
+    if response is None:
+        raise TrimError(f"{_pair(fcode, rcode)}: no measurement returned")
+    if not isinstance(response, Mapping):
+        raise TrimError(f"{_pair(fcode, rcode)}: measurement is {type(response).__name__}, "
+                        "not a mapping of frequency to response")
+
+    phase_point = _reading(response, PHASE_HZ, fcode, rcode)
+    high = _reading(response, HIGH_HZ, fcode, rcode)
+    low = _reading(response, LOW_HZ, fcode, rcode)
+
+    phase = float(numpy.angle(-phase_point, deg=True))
+    ratio = 20 * math.log10(abs(low) / abs(high))
+    return phase, ratio
+
+
+class _Bench:
+    def __init__(self, measure):
+        self.measure = measure
+        self.cache = {}
+        self.measured = []
+
+    def read(self, fcode, rcode):
+        key = (fcode, rcode)
+        if key not in self.cache:
+            if len(self.measured) >= MEASUREMENT_LIMIT:
+                raise TrimError(f"{_pair(fcode, rcode)}: limit of {MEASUREMENT_LIMIT} "
+                                "measurements reached")
+            self.measured.append(key)
+            self.cache[key] = _figures(self.measure(fcode, rcode), fcode, rcode)
+        return self.cache[key]
+
+
+# ---------------------------------------------------------------------------
+# Code searches
+# ---------------------------------------------------------------------------
+
+class _Sweep:
+    """One figure against one code, the other code held."""
+
+    def __init__(self, bench, varied, held):
+        self.bench = bench
+        self.varied = varied
+        self.held = held
+        self.values = {}
+        if varied == "FCODE":
+            self.top, self.figure, self.unit = FCODE_TOP, "phase of -H at 5 MHz", "deg"
+            self.tolerance = PHASE_TOLERANCE_DEG
+        else:
+            self.top, self.figure, self.unit = RCODE_TOP, "gain ratio 200 kHz to 10 MHz", "dB"
+            self.tolerance = RATIO_TOLERANCE_DB
+
+    def codes(self, code):
+        return (code, self.held) if self.varied == "FCODE" else (self.held, code)
+
+    def pair(self, code):
+        return _pair(*self.codes(code))
+
+    def __call__(self, code):
+        if code not in self.values:
+            phase, ratio = self.bench.read(*self.codes(code))
+            self.values[code] = phase if self.varied == "FCODE" else ratio
+            self._check(code)
+        return self.values[code]
+
+    def _check(self, code):
+        codes = sorted(self.values)
+        for lower, upper in zip(codes, codes[1:]):
+            if self.values[upper] < self.values[lower] - self.tolerance:
+                other = upper if code == lower else lower
+                raise TrimError(
+                    f"{self.pair(code)}: {self.figure} is {self.values[code]:.3f} {self.unit} "
+                    f"against {self.values[other]:.3f} {self.unit} at {self.varied} {other}, "
+                    f"so it does not rise with {self.varied}")
+
+
+def _nearest(sweep, lower, upper, target):
+    if abs(sweep(lower) - target) <= abs(sweep(upper) - target) + TIE:
+        return lower
+    return upper
+
+
+def _bisect(sweep, target):
+    lower, upper = 0, sweep.top
+
+    # Both ends first, so a reversed code fails here
+    first, last = sweep(lower), sweep(upper)
+    if target <= first:
+        return lower
+    if target > last:
+        return upper
+
+    while upper - lower > 1:
+        middle = (lower + upper + 1) // 2
+        if sweep(middle) < target:
+            lower = middle
+        else:
+            upper = middle
+    return _nearest(sweep, lower, upper, target)
+
+
+def _walk(sweep, start, target):
+    step = 1 if sweep(start) < target else -1
+    code = start
+    while True:
+        following = code + step
+        if not 0 <= following <= sweep.top:
+            return code
+        if abs(following - start) > REVISIT_SPAN:
+            raise TrimError(f"{sweep.pair(code)}: {sweep.figure} still short of its target "
+                            f"{REVISIT_SPAN} codes from {sweep.varied} {start}")
+        if step > 0 and sweep(following) >= target:
+            return _nearest(sweep, code, following, target)
+        if step < 0 and sweep(following) < target:
+            return _nearest(sweep, following, code, target)
+        code = following
+
+
+# ---------------------------------------------------------------------------
+# Procedure
+# ---------------------------------------------------------------------------
+
+def trim(measure):
+    """Find FCODE and RCODE from measure(fcode, rcode) -> {Hz: complex H}."""
+    bench = _Bench(measure)
+
+    # Frequency code
+    fcode = _bisect(_Sweep(bench, "FCODE", RCODE_CENTRE), PHASE_TARGET_DEG)
+
+    # Ratio code
+    rcode = _bisect(_Sweep(bench, "RCODE", fcode), RATIO_TARGET_DB)
+
+    # Frequency code revisit
+    fcode = _walk(_Sweep(bench, "FCODE", rcode), fcode, PHASE_TARGET_DEG)
+
+    phase, ratio = bench.read(fcode, rcode)
+    return TrimResult(fcode=fcode, rcode=rcode, measurements=len(bench.measured),
+                      phase_error_deg=phase - PHASE_TARGET_DEG, gain_ratio_db=ratio,
+                      measured=list(bench.measured))
