@@ -40,18 +40,19 @@ def sweep(run, name, codes, common_offset=0.0):
         "let s1 = (v(xdut.s1p) - v(xdut.s1n)) / vin",
         "let s2 = (v(xdut.s2p) - v(xdut.s2n)) / (v(xdut.s1p) - v(xdut.s1n))",
         "let tap = (v(outp) - v(outn)) / vin",
-        f"wrdata {name}.dat real(s1) imag(s1) real(s2) imag(s2) real(tap) imag(tap)",
+        "let buffer = (v(outp) - v(outn)) / (v(xdut.s2p) - v(xdut.s2n))",
+        f"wrdata {name}.dat real(s1) imag(s1) real(s2) imag(s2) real(tap) imag(tap) real(buffer) imag(buffer)",
     ]
     simulate(run, name, fixture(run, codes.fcode, codes.rcode, common_offset=common_offset) + control(analyses))
-    frequency, columns = table(run["folder"] / f"{name}.dat", 6)
-    return frequency, [columns[0] + 1j * columns[1], columns[2] + 1j * columns[3], columns[4] + 1j * columns[5]]
+    frequency, columns = table(run["folder"] / f"{name}.dat", 8)
+    return frequency, [columns[index] + 1j * columns[index + 1] for index in range(0, 8, 2)]
 
 
 def ac():
     run = conditions()
     codes = trimmed(run)
 
-    frequency, (first, second, tap) = sweep(run, "ac", codes)
+    frequency, (first, second, tap, buffer) = sweep(run, "ac", codes)
     errors = [measure.f90_error_pct(measure.f90_hz(frequency, section)) for section in (first, second)]
     ripple = measure.ripple_db(frequency, tap)
     for error in errors:
@@ -61,12 +62,13 @@ def ac():
     report("flat_gain_db", 20 * np.log10(abs(np.interp(1e6, frequency, np.abs(tap)))))
     for index, section in enumerate((first, second), start=1):
         report(f"f90_section{index}_mhz", measure.f90_hz(frequency, section) / 1e6)
+    report("buffer_lag_deg", -np.interp(5e6, frequency, np.angle(buffer, deg=True)))
 
     # Input common mode at the edges of its range
     shifted, flatness = [], []
     for offset in COMMON_OFFSETS:
         label = f"ac_cm{'minus' if offset < 0 else 'plus'}"
-        frequency, (first, second, tap) = sweep(run, label, codes, offset)
+        frequency, (first, second, tap, _) = sweep(run, label, codes, offset)
         shifted += [measure.f90_error_pct(measure.f90_hz(frequency, section)) for section in (first, second)]
         flatness.append(measure.ripple_db(frequency, tap))
     report("f90_cm_error_pct", max(shifted))

@@ -10,35 +10,35 @@
 * IBF follows FCODE, IBR follows FCODE and RCODE; 10 uA each at mid-code.
 xmbf   IBF   IBF   VDD  VDD sg13_lv_pmos w=10u  l=1u ng=2    $ PMOS unit, 10 uA
 xmbr   IBR   IBR   VDD  VDD sg13_lv_pmos w=10u  l=1u ng=2    $ PMOS unit, 10 uA
-xmfn   BIASN IBF   VDD  VDD sg13_lv_pmos w=10u  l=1u ng=2    $ one unit into the NMOS diode
-xmrn   BIASM IBR   VDD  VDD sg13_lv_pmos w=10u  l=1u ng=2    $ one unit into the NMOS diode
-xmnf   BIASN BIASN VSS  VSS sg13_lv_nmos w=8u   l=2u ng=2    $ NMOS unit, 10 uA
-xmnr   BIASM BIASM VSS  VSS sg13_lv_nmos w=8u   l=2u ng=2    $ NMOS unit, 10 uA
+xmfl   BIASN IBF   VDD  VDD sg13_lv_pmos w=5u   l=1u ng=1    $ half unit into the NMOS diode
+xmrl   BIASM IBR   VDD  VDD sg13_lv_pmos w=5u   l=1u ng=1    $ half unit into the NMOS diode
+xmnf   BIASN BIASN VSS  VSS sg13_lv_nmos w=8u   l=4u ng=2    $ NMOS half unit, 5 uA
+xmnr   BIASM BIASM VSS  VSS sg13_lv_nmos w=8u   l=4u ng=2    $ NMOS half unit, 5 uA
 
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
 xmt    TAIL  IBR   VDD  VDD  sg13_lv_pmos w=160u l=1u ng=32  $ 2*I01 = 160 uA, 0.1 V Vdsat
-xm1p   OUTP  INP   TAIL TAIL sg13_lv_pmos w=36u  l=1u ng=9   $ I01 = 80 uA, gm1 near 560 uS
-xm1n   OUTN  INN   TAIL TAIL sg13_lv_pmos w=36u  l=1u ng=9   $ matched to xm1p
+xm1p   OUTP  INP   TAIL TAIL sg13_lv_pmos w=32u  l=1u ng=8   $ I01 = 80 uA, gm1 near 560 uS
+xm1n   OUTN  INN   TAIL TAIL sg13_lv_pmos w=32u  l=1u ng=8   $ matched to xm1p
 
 * ----------------------------------------------------------------------------
 * Floating RC simulator
 * ----------------------------------------------------------------------------
 xm2p   VDD   GP    OUTP VSS  sg13_lv_nmos w=16u  l=3u ng=4   $ I02 = 45 uA, Vgs matches Mx
 xm2n   VDD   GN    OUTN VSS  sg13_lv_nmos w=16u  l=3u ng=4   $ matched to xm2p
-xmcp   OUTP  GP    OUTP VSS  sg13_lv_nmos w=70u  l=10u ng=14  $ inverted gate capacitor beside M2
-xmcn   OUTN  GN    OUTN VSS  sg13_lv_nmos w=70u  l=10u ng=14  $ matched to xmcp
+xmcp   OUTP  GP    OUTP VSS  sg13_lv_nmos w=64u  l=10u ng=13  $ inverted gate capacitor beside M2
+xmcn   OUTN  GN    OUTN VSS  sg13_lv_nmos w=64u  l=10u ng=13  $ matched to xmcp
 
 * ----------------------------------------------------------------------------
 * Current sensor and K = 1 multiplier
 * ----------------------------------------------------------------------------
 xmxp   DP    INP   GP   GP   sg13_lv_pmos w=100u l=0.5u ng=20 $ sensor follower, own well
 xmxn   DN    INN   GN   GN   sg13_lv_pmos w=100u l=0.5u ng=20 $ matched to xmxp
-xmgp   GP    IBF   VDD  VDD  sg13_lv_pmos w=40u  l=1u ng=8   $ fixed sensor bias, 20 uA
-xmgn   GN    IBF   VDD  VDD  sg13_lv_pmos w=40u  l=1u ng=8   $ fixed sensor bias, 20 uA
-xmrp   DP    BIASN VSS  VSS  sg13_lv_nmos w=24u  l=2u ng=6   $ removal sink, 10 uA
-xmrn   DN    BIASN VSS  VSS  sg13_lv_nmos w=24u  l=2u ng=6   $ removal sink, 10 uA
+xmgp   GP    IBF   VDD  VDD  sg13_lv_pmos w=40u  l=1u ng=8   $ fixed sensor bias, 40 uA
+xmgn   GN    IBF   VDD  VDD  sg13_lv_pmos w=40u  l=1u ng=8   $ fixed sensor bias, 40 uA
+xmrp   DP    BIASN VSS  VSS  sg13_lv_nmos w=48u  l=4u ng=12  $ removal sink, 30 uA
+xmrn   DN    BIASN VSS  VSS  sg13_lv_nmos w=48u  l=4u ng=12  $ removal sink, 30 uA
 xmdp   DP    DP    VSS  VSS  sg13_lv_nmos w=4u   l=1u ng=1   $ sensor diode, 10 uA
 xmdn   DN    DN    VSS  VSS  sg13_lv_nmos w=4u   l=1u ng=1   $ sensor diode, 10 uA
 xmkp   OUTP  DP    VSS  VSS  sg13_lv_nmos w=4u   l=1u ng=1   $ K = 1 copy
@@ -47,9 +47,9 @@ xmkn   OUTN  DN    VSS  VSS  sg13_lv_nmos w=4u   l=1u ng=1   $ K = 1 copy
 * ----------------------------------------------------------------------------
 * Output sinks
 * ----------------------------------------------------------------------------
-xmsrp  OUTP  BIASM VSS  VSS  sg13_lv_nmos w=64u  l=2u ng=16  $ I01 share, follows RCODE
-xmsrn  OUTN  BIASM VSS  VSS  sg13_lv_nmos w=64u  l=2u ng=16  $ I01 share, follows RCODE
-xmsfp  OUTP  BIASN VSS  VSS  sg13_lv_nmos w=22u  l=2u ng=5   $ I02 - Id = 35 uA
-xmsfn  OUTN  BIASN VSS  VSS  sg13_lv_nmos w=22u  l=2u ng=5   $ I02 - Id = 35 uA
+xmsrp  OUTP  BIASM VSS  VSS  sg13_lv_nmos w=128u l=4u ng=32  $ I01 share, follows RCODE
+xmsrn  OUTN  BIASM VSS  VSS  sg13_lv_nmos w=128u l=4u ng=32  $ I01 share, follows RCODE
+xmsfp  OUTP  BIASN VSS  VSS  sg13_lv_nmos w=44u  l=4u ng=11  $ I02 - Id = 35 uA
+xmsfn  OUTN  BIASN VSS  VSS  sg13_lv_nmos w=44u  l=4u ng=11  $ I02 - Id = 35 uA
 
 .ends allpass

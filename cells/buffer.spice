@@ -7,9 +7,9 @@
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xmb    IBB   IBB   VDD  VDD  sg13_lv_pmos w=10u  l=1u ng=2    $ PMOS unit, 10 uA from the bias
-xmcp   OUTP  IBB   VDD  VDD  sg13_lv_pmos w=120u l=1u ng=24   $ 12 units, 120 uA
-xmcn   OUTN  IBB   VDD  VDD  sg13_lv_pmos w=120u l=1u ng=24   $ 12 units, 120 uA
+xmb    IBB   IBB   VDD  VDD  sg13_lv_pmos w=10u  l=2u ng=2    $ 10 uA from the bias
+xmcp   OUTP  IBB   VDD  VDD  sg13_lv_pmos w=100u l=2u ng=20   $ 10 units, 100 uA
+xmcn   OUTN  IBB   VDD  VDD  sg13_lv_pmos w=100u l=2u ng=20   $ 10 units, 100 uA
 
 * ----------------------------------------------------------------------------
 * Followers

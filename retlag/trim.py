@@ -22,8 +22,9 @@ FCODE_TOP    = 31
 RCODE_TOP    = 15
 RCODE_CENTRE = 8
 
-# Buffer lag at 5 MHz, from Retlag Architecture, section 5.3 Trim and matching.
-BUFFER_LAG_DEG = 1.4
+# Buffer lag at 5 MHz, 1.62 degrees in the ac bench at tt (schematic). The
+# architecture's budget (Retlag Architecture, section 5.3) assumed 1.4.
+BUFFER_LAG_DEG = 1.6
 
 # The phase of -H is trimmed, so the target sits near 0 degrees. The tap's own
 # phase lies on the 180-degree cut of numpy.angle and flips sign between codes.
@@ -210,6 +211,20 @@ def _walk(sweep, start, target):
         code = following
 
 
+def _revisit(first, sweep, start, target):
+    """Walk FCODE from the code that the slope of the first search predicts.
+
+    The ratio trim moves the zero of each section, so the phase at 5 MHz can
+    shift by several FCODE steps. The end readings of the first search give
+    the phase per code, which places the walk next to its answer.
+    """
+    slope = (first(first.top) - first(0)) / first.top
+    if slope <= 0:
+        raise TrimError(f"{first.pair(first.top)}: {first.figure} does not rise with FCODE")
+    guess = start + round((target - sweep(start)) / slope)
+    return _walk(sweep, min(max(guess, 0), sweep.top), target)
+
+
 # ---------------------------------------------------------------------------
 # Procedure
 # ---------------------------------------------------------------------------
@@ -219,13 +234,14 @@ def trim(measure):
     bench = _Bench(measure)
 
     # Frequency code
-    fcode = _bisect(_Sweep(bench, "FCODE", RCODE_CENTRE), PHASE_TARGET_DEG)
+    first = _Sweep(bench, "FCODE", RCODE_CENTRE)
+    fcode = _bisect(first, PHASE_TARGET_DEG)
 
     # Ratio code
     rcode = _bisect(_Sweep(bench, "RCODE", fcode), RATIO_TARGET_DB)
 
     # Frequency code revisit
-    fcode = _walk(_Sweep(bench, "FCODE", rcode), fcode, PHASE_TARGET_DEG)
+    fcode = _revisit(first, _Sweep(bench, "FCODE", rcode), fcode, PHASE_TARGET_DEG)
 
     phase, ratio = bench.read(fcode, rcode)
     return TrimResult(fcode=fcode, rcode=rcode, measurements=len(bench.measured),

@@ -321,7 +321,8 @@ def test_non_monotonic_fails(fcode_map, rcode_map, pair):
 
 
 def test_non_monotonic_on_revisit_fails():
-    # The revisit walks up from FCODE 10 at RCODE 3, and FCODE 12 reads as 9 there
+    # The revisit reads FCODE 10 at RCODE 3, the slope of the first search
+    # points it to FCODE 12, and FCODE 12 reads as 9 there
     tap = Tap(fcode_ideal=12.2, rcode_ideal=3.2)
     intact = tap.response
 
@@ -334,7 +335,7 @@ def test_non_monotonic_on_revisit_fails():
     with pytest.raises(TrimError, match="does not rise with FCODE") as failure:
         trim(tap)
     assert str(failure.value).startswith("FCODE 12, RCODE 3: ")
-    assert tap.calls[-3:] == [(10, 3), (11, 3), (12, 3)]
+    assert tap.calls[-2:] == [(10, 3), (12, 3)]
 
 
 def flat_top(droop):
