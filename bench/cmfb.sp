@@ -54,7 +54,8 @@ let phase = 180 / pi * cph(loop)
 meas ac lag find phase at=ugf
 let pm_deg = 180 + lag
 let dc_gain_db = vdb(loop)[0]
-print pm_deg dc_gain_db ugf
+print dc_gain_db
+print pm_deg ugf
 
 * FCODE 0, loop 2
 alterparam loop1=0
@@ -67,7 +68,8 @@ let phase = 180 / pi * cph(loop)
 meas ac lag find phase at=ugf
 let pm_deg = 180 + lag
 let dc_gain_db = vdb(loop)[0]
-print pm_deg dc_gain_db ugf
+print dc_gain_db
+print pm_deg ugf
 
 * FCODE 31, loop 2
 alterparam fbit=1
@@ -79,7 +81,8 @@ let phase = 180 / pi * cph(loop)
 meas ac lag find phase at=ugf
 let pm_deg = 180 + lag
 let dc_gain_db = vdb(loop)[0]
-print pm_deg dc_gain_db ugf
+print dc_gain_db
+print pm_deg ugf
 
 * FCODE 31, loop 1
 alterparam loop1=1
@@ -92,6 +95,7 @@ let phase = 180 / pi * cph(loop)
 meas ac lag find phase at=ugf
 let pm_deg = 180 + lag
 let dc_gain_db = vdb(loop)[0]
-print pm_deg dc_gain_db ugf
+print dc_gain_db
+print pm_deg ugf
 .endc
 .end

@@ -35,11 +35,11 @@ let supply_op_ua = -1e6 * i(vsupply)
 let vcm_op = v(vcm)
 print supply_op_ua vcm_op
 
-* fast ramp: 1 us, then 4 us to settle
-tran 5n 5u 0 10n uic
-meas tran supply_end avg i(vsupply) from=4.5u to=5u
+* fast ramp: 1 us, then 59 us to settle
+tran 20n 60u 0 50n uic
+meas tran supply_end avg i(vsupply) from=59u to=60u
 let supply_ua = -1e6 * supply_end
-meas tran vcm_end find v(vcm) at=5u
+meas tran vcm_end find v(vcm) at=60u
 let started = 0
 let supply_error = abs(supply_ua / op1.supply_op_ua - 1)
 let vcm_error = abs(vcm_end - op1.vcm_op)

@@ -109,13 +109,17 @@ def noise():
     codes = trimmed(run)
     analyses = [
         "op",
+        "ac lin 1 1meg 1meg",
+        "let flat = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+        "print flat",
         "noise v(outp, outn) vsig dec 40 100k 30meg",
         "setplot noise1",
         "wrdata noise.dat inoise_spectrum",
     ]
-    simulate(run, "noise", fixture(run, codes.fcode, codes.rcode) + control(analyses))
+    output = simulate(run, "noise", fixture(run, codes.fcode, codes.rcode) + control(analyses))
     frequency, (density,) = table(run["folder"] / "noise.dat", 1)
     report("vin_uvrms", measure.integrated_uvrms(frequency, density))
+    report("flat_gain_db", printed(output, "flat"))
 
 
 # ----------------------------------------------------------------------------
@@ -145,14 +149,11 @@ def power():
 
 TONE_HZ = 5e6
 RAMP = 1e-6
-TAP_STOP = 8e-6
+TAP_STOP = 40e-6
 TAP_PERIODS = 10
 
 
-def tap():
-    run = conditions()
-    codes = trimmed(run)
-
+def tap_record(run, name, fcode, rcode):
     # Supply and code pins rise together from zero
     supply = f"pwl 0 0 {RAMP:g} {{vdd}}"
     pins = lambda level: f"pwl 0 0 {RAMP:g} {{vdd*{level}}}"
@@ -161,15 +162,30 @@ def tap():
         f"tran 1n {TAP_STOP:g} 0 1n uic",
         "let vin = v(inp) - v(inn)",
         "let vout = v(outp) - v(outn)",
-        "wrdata tap.dat vin vout",
+        f"wrdata {name}.dat vin vout",
     ]
-    text = fixture(run, codes.fcode, codes.rcode, supply=supply, codes=pins, stimulus=stimulus)
-    simulate(run, "tap", text + control(analyses))
-    time, (vin, vout) = table(run["folder"] / "tap.dat", 2)
-    report("phase_error_deg", measure.phase_lag_error_deg(time, vin, vout, TONE_HZ, TAP_PERIODS))
+    text = fixture(run, fcode, rcode, supply=supply, codes=pins, stimulus=stimulus)
+    simulate(run, name, text + control(analyses))
+    time, (vin, vout) = table(run["folder"] / f"{name}.dat", 2)
+    return measure.phase_lag_error_deg(time, vin, vout, TONE_HZ, TAP_PERIODS)
 
 
-BENCHES = {"ac": ac, "thd": thd, "noise": noise, "power": power, "tap": tap}
+def tap():
+    run = conditions()
+    codes = trimmed(run)
+    report("phase_error_deg", tap_record(run, "tap", codes.fcode, codes.rcode))
+
+
+def neighbours():
+    """The tap at the trimmed FCODE and one code either side."""
+    run = conditions()
+    codes = trimmed(run)
+    for step, label in ((-1, "below"), (0, "trimmed"), (1, "above")):
+        fcode = min(max(codes.fcode + step, 0), 31)
+        report(f"phase_error_{label}_deg", tap_record(run, f"tap_{label}", fcode, codes.rcode))
+
+
+BENCHES = {"ac": ac, "thd": thd, "noise": noise, "power": power, "tap": tap, "neighbours": neighbours}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -19,8 +19,8 @@ xmnr   BIASM BIASM VSS  VSS sg13_lv_nmos w=8u   l=4u ng=2    $ NMOS half unit, 5
 * Input pair and tail
 * ----------------------------------------------------------------------------
 xmt    TAIL  IBR   VDD  VDD  sg13_lv_pmos w=160u l=1u ng=32  $ 2*I01 = 160 uA, 0.1 V Vdsat
-xm1p   OUTP  INP   TAIL TAIL sg13_lv_pmos w=32u  l=1u ng=8   $ I01 = 80 uA, gm1 near 560 uS
-xm1n   OUTN  INN   TAIL TAIL sg13_lv_pmos w=32u  l=1u ng=8   $ matched to xm1p
+xm1p   OUTP  INP   TAIL TAIL sg13_lv_pmos w=29u  l=1u ng=6   $ I01 = 80 uA, gm1 near 560 uS
+xm1n   OUTN  INN   TAIL TAIL sg13_lv_pmos w=29u  l=1u ng=6   $ matched to xm1p
 
 * ----------------------------------------------------------------------------
 * Floating RC simulator
@@ -35,10 +35,10 @@ xmcn   OUTN  GN    OUTN VSS  sg13_lv_nmos w=64u  l=10u ng=13  $ matched to xmcp
 * ----------------------------------------------------------------------------
 xmxp   DP    INP   GP   GP   sg13_lv_pmos w=100u l=0.5u ng=20 $ sensor follower, own well
 xmxn   DN    INN   GN   GN   sg13_lv_pmos w=100u l=0.5u ng=20 $ matched to xmxp
-xmgp   GP    IBF   VDD  VDD  sg13_lv_pmos w=40u  l=1u ng=8   $ fixed sensor bias, 40 uA
-xmgn   GN    IBF   VDD  VDD  sg13_lv_pmos w=40u  l=1u ng=8   $ fixed sensor bias, 40 uA
-xmrp   DP    BIASN VSS  VSS  sg13_lv_nmos w=48u  l=4u ng=12  $ removal sink, 30 uA
-xmrn   DN    BIASN VSS  VSS  sg13_lv_nmos w=48u  l=4u ng=12  $ removal sink, 30 uA
+xmgp   GP    IBF   VDD  VDD  sg13_lv_pmos w=20u  l=1u ng=4   $ fixed sensor bias, 20 uA
+xmgn   GN    IBF   VDD  VDD  sg13_lv_pmos w=20u  l=1u ng=4   $ fixed sensor bias, 20 uA
+xmrp   DP    BIASN VSS  VSS  sg13_lv_nmos w=16u  l=4u ng=4   $ removal sink, 10 uA
+xmrn   DN    BIASN VSS  VSS  sg13_lv_nmos w=16u  l=4u ng=4   $ removal sink, 10 uA
 xmdp   DP    DP    VSS  VSS  sg13_lv_nmos w=4u   l=1u ng=1   $ sensor diode, 10 uA
 xmdn   DN    DN    VSS  VSS  sg13_lv_nmos w=4u   l=1u ng=1   $ sensor diode, 10 uA
 xmkp   OUTP  DP    VSS  VSS  sg13_lv_nmos w=4u   l=1u ng=1   $ K = 1 copy
