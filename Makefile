@@ -7,16 +7,20 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := ac thd noise power tap cmfb startup headroom
 
-.PHONY: tap check test signoff lock clean section neighbours thd-cold noise-hot
+.PHONY: deps tap check test signoff lock clean section neighbours thd-cold
+
+# Python packages that the trim procedure and the benches import
+deps:
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
 
 # Main job: trim and characterise the tap at typical
-tap:
+tap: deps
 	$(SIGNOFF) sim signoff/retlag.toml $(TYPICAL) --corner tt --samples 0
 
 # Tests, then every configuration whole
 check: test signoff
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q
 
 signoff:
@@ -34,9 +38,6 @@ neighbours:
 
 thd-cold:
 	$(SIGNOFF) sim signoff/retlag.toml thd --corner tt --at temp=-20 --samples 0
-
-noise-hot:
-	$(SIGNOFF) sim signoff/retlag.toml noise --corner ss --samples 0
 
 # Copy of the locked limits, for a developer's checkout beside shared/
 lock:

@@ -18,22 +18,22 @@ xmnr   BIASM BIASM VSS  VSS sg13_lv_nmos w=8u   l=4u ng=2    $ NMOS half unit, 5
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
-xmt    TAIL  IBR   VDD  VDD  sg13_lv_pmos w=160u l=1u ng=32  $ 2*I01 = 160 uA, 0.1 V Vdsat
-xm1p   OUTP  INP   TAIL TAIL sg13_lv_pmos w=29u  l=1u ng=6   $ I01 = 80 uA, gm1 near 560 uS
+xmt    TAIL  IBR   VDD  VDD  sg13_lv_pmos w=160u l=1u ng=32  $ 2*I01 = 160 uA at mid-code
+xm1p   OUTP  INP   TAIL TAIL sg13_lv_pmos w=29u  l=1u ng=6   $ I01 = 82 uA, gm1 = 0.59 mS at mid-code
 xm1n   OUTN  INN   TAIL TAIL sg13_lv_pmos w=29u  l=1u ng=6   $ matched to xm1p
 
 * ----------------------------------------------------------------------------
 * Floating RC simulator
 * ----------------------------------------------------------------------------
-xm2p   VDD   GP    OUTP VSS  sg13_lv_nmos w=16u  l=3u ng=4   $ I02 = 45 uA, Vgs matches Mx
+xm2p   VDD   GP    OUTP VSS  sg13_lv_nmos w=16u  l=3u ng=4   $ I02 = 38 uA, strong inversion so Vgs matches Mx
 xm2n   VDD   GN    OUTN VSS  sg13_lv_nmos w=16u  l=3u ng=4   $ matched to xm2p
-xmcp   OUTP  GP    OUTP VSS  sg13_lv_nmos w=64u  l=10u ng=13  $ inverted gate capacitor beside M2
+xmcp   OUTP  GP    OUTP VSS  sg13_lv_nmos w=64u  l=10u ng=13  $ 6.9 pF G to output, f90 near 5 MHz at mid-code
 xmcn   OUTN  GN    OUTN VSS  sg13_lv_nmos w=64u  l=10u ng=13  $ matched to xmcp
 
 * ----------------------------------------------------------------------------
 * Current sensor and K = 1 multiplier
 * ----------------------------------------------------------------------------
-xmxp   DP    INP   GP   GP   sg13_lv_pmos w=100u l=0.5u ng=20 $ sensor follower, own well
+xmxp   DP    INP   GP   GP   sg13_lv_pmos w=100u l=0.5u ng=20 $ sensor follower, own well, gm_x = 1.2 mS
 xmxn   DN    INN   GN   GN   sg13_lv_pmos w=100u l=0.5u ng=20 $ matched to xmxp
 xmgp   GP    IBF   VDD  VDD  sg13_lv_pmos w=20u  l=1u ng=4   $ fixed sensor bias, 20 uA
 xmgn   GN    IBF   VDD  VDD  sg13_lv_pmos w=20u  l=1u ng=4   $ fixed sensor bias, 20 uA
@@ -49,7 +49,7 @@ xmkn   OUTN  DN    VSS  VSS  sg13_lv_nmos w=4u   l=1u ng=1   $ K = 1 copy
 * ----------------------------------------------------------------------------
 xmsrp  OUTP  BIASM VSS  VSS  sg13_lv_nmos w=128u l=4u ng=32  $ I01 share, follows RCODE
 xmsrn  OUTN  BIASM VSS  VSS  sg13_lv_nmos w=128u l=4u ng=32  $ I01 share, follows RCODE
-xmsfp  OUTP  BIASN VSS  VSS  sg13_lv_nmos w=44u  l=4u ng=11  $ I02 - Id = 35 uA
-xmsfn  OUTN  BIASN VSS  VSS  sg13_lv_nmos w=44u  l=4u ng=11  $ I02 - Id = 35 uA
+xmsfp  OUTP  BIASN VSS  VSS  sg13_lv_nmos w=44u  l=4u ng=11  $ I02 - Id, 27 uA at mid-code
+xmsfn  OUTN  BIASN VSS  VSS  sg13_lv_nmos w=44u  l=4u ng=11  $ I02 - Id, 27 uA at mid-code
 
 .ends allpass

@@ -7,11 +7,11 @@
 * ----------------------------------------------------------------------------
 * PMOS unit array
 * ----------------------------------------------------------------------------
-* One unit is a 1u/10u finger carrying I_REF/55. The input holds 55 units and
-* the output sum is 40 + FCODE units, so I_F = I_REF * (40 + FCODE) / 55.
+* One unit is a 1u/10u finger carrying I_REF/43. The input holds 43 units and
+* the output sum is 28 + FCODE units, so I_F = I_REF * (28 + FCODE) / 43.
 
-XMPI   IREF      IREF      VDD       VDD       sg13_lv_pmos  w=55u   l=10u    ng=55   $ 55 units, low Vsg keeps the port near 0.5 V
-XMPO   sum       IREF      VDD       VDD       sg13_lv_pmos  w=40u   l=10u    ng=40   $ offset, 40 units
+XMPI   IREF      IREF      VDD       VDD       sg13_lv_pmos  w=43u   l=10u    ng=43   $ 43 units, low Vsg keeps the port near 0.5 V
+XMPO   sum       IREF      VDD       VDD       sg13_lv_pmos  w=28u   l=10u    ng=28   $ offset, 28 units, f90 step under 2 % at code 0
 XMP0   bit0      IREF      VDD       VDD       sg13_lv_pmos  w=1u    l=10u    ng=1    $ 1 unit
 XMP1   bit1      IREF      VDD       VDD       sg13_lv_pmos  w=2u    l=10u    ng=2    $ 2 units
 XMP2   bit2      IREF      VDD       VDD       sg13_lv_pmos  w=4u    l=10u    ng=4    $ 4 units
@@ -66,7 +66,7 @@ XMB3   sink3     sum       VSS       VSS       sg13_lv_nmos  w=50u   l=6u     ng
 * The stacked diodes run from a fixed 10 units, not from the code, so the sink
 * drains sit one diode Vgs above ground at every code.
 
-XMPH   cascode   IREF      VDD       VDD       sg13_lv_pmos  w=10u   l=10u    ng=10   $ 10 units, I_REF/5.5
+XMPH   cascode   IREF      VDD       VDD       sg13_lv_pmos  w=8u    l=10u    ng=8    $ 8 units, I_REF/5.4
 XMNH2  cascode   cascode   stack     VSS       sg13_lv_nmos  w=9.1u  l=4u     ng=2    $ XMO1 density at FCODE 15
 XMNH1  stack     stack     VSS       VSS       sg13_lv_nmos  w=9.1u  l=6u     ng=2    $ XMND density at FCODE 15
 

@@ -1,0 +1,88 @@
+# Retlag
+
+Retlag is a trimmed analog delay tap for the receive channel of an ultrasound imaging chip. It is a hard macro on IHP SG13G2, built from 1.2 V sg13_lv devices, that every beamforming channel instances. Two cascaded first-order MOS-only allpass sections each turn a 5.0 MHz tone by 90 degrees, so the tap delays it by 180 degrees (100 ns). The capacitor of each section is the gate capacitance between the G node and the output, enlarged by a current mirror of ratio K = 1 that senses its current through the follower Mx, after the capacitance multiplier of "Design Considerations of MOS-Only Allpass Filters" (Yildiz, Toker, Kilinc, Ozoguz), section 5. The production tester trims each part once at 1.2 V and 27 C with the Python procedure in `retlag/trim.py`, and the two codes are then held on the macro's pins.
+
+The design is a first cut at transistor level. It does its job at typical, and every row of the specification has a bench that runs at all five corners. Most rows are not yet met at the corners; section 3 and `signoff/pending` say which and why.
+
+## 1 Block diagram
+
+The signal path and the bias distribution are shown below.
+
+```
+            FCODE[4:0]      RCODE[3:0]
+                |               |
+   +------+   +----------+   +-----------+
+   | bias |-->| freq_dac |-->| ratio_dac |      IF1, IF2 follow FCODE;
+   +------+   +----------+   +-----------+      IR1, IR2 follow FCODE and RCODE
+      |  VCM       | IF1, IF2       | IR1, IR2
+      v            v                v
+ INP  +------------------+   +------------------+   +--------+  OUTP
+ ---->| allpass + cmfb 1 |-->| allpass + cmfb 2 |-->| buffer |------> 1 pF cap_cmim
+ INN  +------------------+   +------------------+   +--------+  OUTN   per side
+```
+
+## 2 Ports
+
+The macro has the following ports. Codes are static CMOS levels from the channel's register.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| INP, INN | input | differential signal, common mode at VCM within 30 mV, 100 mVpp differential nominal |
+| OUTP, OUTN | output | buffered output, common mode near 0.8 V, each side loaded by 1 pF |
+| VCM | output | common-mode reference for the preceding stage, 0.245 V at tt and 27 C, no DC load |
+| FCODE4 to FCODE0 | input | FCODE[4:0], frequency trim, scales every section current |
+| RCODE3 to RCODE0 | input | RCODE[3:0], ratio trim, scales I01 alone |
+
+## 3 Results
+
+The table gives each row of the specification from the whole `signoff run signoff/retlag.toml` on the schematic netlist (junction areas from the kit's MOS subcircuits, estimated wire loads in the top). The typical figure comes from the tt corner of the bench named; the worst figure is the worst over the corners that the row runs at.
+
+| Row | Limit | tt | Worst (where) | Bench | Status |
+|---|---|---|---|---|---|
+| f90_trimmed | at most 2 % | 0.88 % | 1.23 % (fs) | ac | met |
+| f90_drift | at most 6 % | 19.0 % (-20 C, 1.32 V) | 88.1 % (ss, 85 C, 1.08 V) | ac | missed |
+| flatness | at most 0.4 dB | 0.34 dB | 3.62 dB (fs) | ac | missed at corners |
+| thd | at most -40 dBc | -40.9 dBc | -34.5 dBc (sf) | thd | missed at corners |
+| noise_typical | at most 200 uVrms | 224.0 uVrms | | noise | missed |
+| noise_slow_hot | at most 200 uVrms | | 308.1 uVrms (ss, 85 C) | noise | missed |
+| trim_yield | at least 0.95 | | 0.075 (ss, 40 samples) | ac | missed |
+| offset_sigma | at most 4 mV | | 1.85 mV (ss, 40 samples) | offset | met |
+| power | at most 1.6 mW | 1.42 mW | | power | met |
+| function_typical | at most 2.3 deg | 0.71 deg | | tap | met |
+| function_corners | at most 7.1 deg | 0.71 deg | 15.8 deg (fs) | tap | missed at ss and fs |
+| cmfb_phase_margin | at least 55 deg | 66.9 deg | no figure at ss and fs | cmfb | missed |
+| bias_startup | flag 1 | 1 | 1 at every corner | startup | met |
+| model_f90 | at most 3 % | | | model | not built |
+| thd_stretch | at most -46 dBc | -40.9 dBc | -34.5 dBc (sf) | thd | stretch, missed |
+| noise stretch rows | at most 120 uVrms | 224.0 uVrms | 308.1 uVrms (ss, 85 C) | noise | stretch, missed |
+
+The project adds three rows of its own. The headroom row (Vds - Vdsat of the output-node devices at least 50 mV) is met at every corner, cold and hot: its smallest figure is 64.0 mV at sf, 85 C. The two common-mode rows, with the input 30 mV off VCM and codes held, are missed: 103.5 % of f90 error at ss, 85 C, 1.08 V and 6.99 dB of flatness at tt, -20 C, 1.32 V.
+
+At tt the trim procedure settles on FCODE 14 and RCODE 11 after 14 measurements. The tap's flat gain is -9.9 dB and the buffer lags 1.62 degrees at 5 MHz (ac bench, tt, schematic). The two sections then sit at 5.04 and 5.01 MHz.
+
+## 4 Setting up and running
+
+The project needs the tools of the `chip` machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (`requirements.txt`), GNU make, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends SIGNOFF OPEN.
+
+Two commands do all the set-up and checking on a fresh machine:
+
+```
+make tap      # trims and characterises the tap at typical and prints its figures
+make check    # pytest, then signoff run on each configuration in signoff/
+```
+
+`make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section`, `make neighbours` and `make thd-cold`; their results stand in the design review findings, section 2 (One-off runs).
+
+## 5 Layout of the repository
+
+Each block is one hand-written SPICE subcircuit, and the benches are plain ngspice decks or Python command benches that trim first.
+
+| Path | Content |
+|---|---|
+| cells/ | bias, freq_dac, ratio_dac, allpass, cmfb, buffer and the top retlag_tap |
+| retlag/ | the trim procedure (`trim.py`) and the benches' measurements (`measure.py`) |
+| bench/ | the benches: `tapbench.py` and `tapsim.py` (trimmed benches), the decks offset, cmfb, startup, headroom and section |
+| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| tests/ | pytest cases of the trim procedure and the measurements |
+| doc/ | the design review table and the notes on design failures |
