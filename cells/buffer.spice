@@ -8,8 +8,8 @@
 * Bias
 * ----------------------------------------------------------------------------
 xmb    IBB   IBB   VDD  VDD  sg13_lv_pmos w=10u  l=2u ng=2    $ 10 uA from the bias
-xmcp   OUTP  IBB   VDD  VDD  sg13_lv_pmos w=100u l=2u ng=20   $ 10 units, 100 uA
-xmcn   OUTN  IBB   VDD  VDD  sg13_lv_pmos w=100u l=2u ng=20   $ 10 units, 100 uA
+xmcp   OUTP  IBB   VDD  VDD  sg13_lv_pmos w=150u l=2u ng=30   $ 15 units, 150 uA, the noise budget of the buffer
+xmcn   OUTN  IBB   VDD  VDD  sg13_lv_pmos w=150u l=2u ng=30   $ 15 units, 150 uA
 
 * ----------------------------------------------------------------------------
 * Followers

@@ -22,19 +22,19 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - Section equation with tau = Cgs2/gm_x; RCODE centred on the trimmed section at tt. The sensor pole reaches 26.4 MHz, short of the 50 MHz target.
      - ac bench prints the trimmed RCODE and the flat tap gain; ``make section`` prints gm_x, Cgs2 and the sensor pole. The run with the Mx bias at 1x and 2x was not made, because the loop sets the Mx current. The model bench is not built.
-     - open: RCODE 11 and -9.9 dB flat gain at tt; sensor pole 26.4 MHz
+     - open: RCODE 11 and -10.0 dB flat gain at tt; sensor pole 26.4 MHz
    * - DR2
      - Noise of the K-multiplied sensor bias, the output sinks at low headroom and section 2 referred through section 1 exceed 200 uVrms.
      - high
      - K = 1, a removal sink ahead of the diode, VCM from a replica of the sinks. Not enough at this flat gain.
      - noise bench at tt and at ss, 85 C, 1.08 V, with the flat gain beside it. The per-device breakdown was dropped from the bench, because the per-device totals that ngspice reports for the PSP devices did not add up to its total.
-     - failed: 224.0 uVrms at -9.9 dB (tt); 308.1 uVrms at -13.8 dB (ss, 85 C)
+     - failed: 222.0 uVrms at -10.0 dB (tt); 305.3 uVrms at -14.4 dB (ss, 85 C)
    * - DR3
      - A loop referenced to VCM moves section 1 alone when the input common mode is 30 mV off.
      - high
      - Each loop holds its output common mode equal to its input common mode.
      - ac bench with the input at VCM - 30 mV and + 30 mV, codes held, both sections printed; project row common_mode_f90 at the drift conditions.
-     - failed: both sections now move together, but by 4.3 % at tt, 27 C and 103.5 % at ss, 85 C, 1.08 V
+     - failed: both sections now move together, but by 4.3 % at tt, 27 C and 103.3 % at ss, 85 C, 1.08 V
    * - DR4
      - The trim target lies on the 180-degree cut, so a bisection on the wrapped phase walks to a rail.
      - high
@@ -50,7 +50,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR6
      - Hot, the output-node devices lose their margin at ss, 85 C, 1.08 V.
      - medium
-     - VCM from a replica of the output sinks (0.200 to 0.308 V over the corners).
+     - VCM from a replica of the output sinks (0.200 to 0.308 V over the corners, startup bench in the whole run).
      - headroom bench at every corner at -20 and 85 C, at FCODE 16 and 31, as a project row of 50 mV.
      - passed: smallest margin 64.0 mV at sf, 85 C; 85.7 mV at ss, 85 C; 73.8 mV at tt, -20 C
    * - DR7
@@ -58,13 +58,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - Removal sink so the mirror carries about 8 uA; removal and injection share one reference; every output-node current positive.
      - headroom bench at three code pairs; offset and trim_yield rows.
-     - offset passed (1.85 mV sigma at ss); trim_yield failed (0.075 at ss)
+     - offset passed (1.84 mV sigma at ss); trim_yield failed (0.075 at ss)
    * - DR8
      - The tap phase at typical has no margin once the buffer lag is added.
      - high
-     - Target of 180 degrees plus half the buffer lag, 1.6 degrees from the ac bench at tt.
+     - Target of 180 degrees plus half the buffer lag, 1.3 degrees from the ac bench at tt with the buffer at 150 uA a side.
      - tap bench at tt; ``make neighbours`` at the trimmed FCODE and one code either side.
-     - passed: 0.71 deg at tt; FCODE 13 and 15 give 1.64 and 0.21 deg (one-off runs below)
+     - passed: 0.39 deg at tt; FCODE 13 and 15 give 1.33 and 0.52 deg (one-off runs below)
    * - DR9
      - Trim steps coarser than stated at the ends of both DACs.
      - medium
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
 2 One-off runs
 ==============
 
-The one-off runs were made once on the schematic at the commit that added this table.
+The one-off runs were made once on the schematic, with the buffer at 150 uA a side, at the commit that last changed this table.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ The one-off runs were made once on the schematic at the commit that added this t
      - gm1 594 uS, gm2 344 uS, gmb2 39 uS, gm_x 1.18 mS, 7.13 pF from G to the output, I01 82.5 uA, I02 37.8 uA, Ix 74.5 uA, diode 8.4 uA, sensor pole 26.4 MHz, f90 4.96 MHz
    * - ``make neighbours``
      - tt, trimmed codes and FCODE one code either side
-     - FCODE 14, RCODE 11; whole-tap phase error 1.64 deg at FCODE 13, 0.71 deg at FCODE 14 and 0.21 deg at FCODE 15
+     - FCODE 14, RCODE 11; whole-tap phase error 1.33 deg at FCODE 13, 0.39 deg at FCODE 14 and 0.52 deg at FCODE 15
    * - ``make thd-cold``
      - tt, -20 C, 1.2 V
      - trimmed to FCODE 14, RCODE 11 at 27 C; -35.4 dBc at -20 C, against -40.9 dBc at 27 C
@@ -115,15 +115,15 @@ A second reading of the plan raised four more cases. Each was run on the shortes
    * - R1
      - Flatness with codes held needs gm1/gm2 to track within 1.6 percent from -20 to 85 C; one beta multiplier stabilises one device type.
      - ac bench at tt, -20 and 85 C, codes held.
-     - holds and is open: 3.82 and 4.99 dB of ripple at tt, -20 C (1.08 and 1.32 V) and 4.22 dB at 85 C, 1.08 V; most of it comes from the loop range (note: common-mode loop runs out of range over temperature and process). The PMOS and NMOS constant-gm cells are not built.
+     - holds and is open: 3.81 and 4.99 dB of ripple at tt, -20 C (1.08 and 1.32 V) and 4.22 dB at 85 C, 1.08 V; most of it comes from the loop range (note: common-mode loop runs out of range over temperature and process). The PMOS and NMOS constant-gm cells are not built.
    * - R2
      - The noise budget used a flat section gain of 0.72 where its formula gives 0.65.
      - noise bench with the flat gain.
-     - holds and is open: the tap flat gain is -9.9 dB (0.56 a section) at tt and noise is 224.0 uVrms at tt and 308.1 uVrms at ss, 85 C.
+     - holds and is open: the tap flat gain is -10.0 dB (0.56 a section) at tt and noise is 222.0 uVrms at tt and 305.3 uVrms at ss, 85 C.
    * - R3
      - An input 30 mV off VCM takes the M1 tail below its headroom at ss, 85 C, 1.08 V.
      - ac bench at VCM - 30 mV and + 30 mV at the drift conditions; headroom bench prints the tail margin.
-     - holds and is open: 103.5 % f90 error at ss, 85 C, 1.08 V (project row common_mode_f90).
+     - holds and is open: 103.3 % f90 error at ss, 85 C, 1.08 V (project row common_mode_f90). The tail is out of saturation hot even with the input at VCM: its margin is -62 mV at tt, 85 C and -99 to -135 mV at sf, ss and fs, 85 C, 1.08 V (headroom bench, whole run; listed as tail_headroom).
    * - R4
      - Section 1 drives two sense pairs and section 2 one, so section 1 sits high.
      - ac bench prints both sections' f90.

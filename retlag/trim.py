@@ -22,9 +22,10 @@ FCODE_TOP    = 31
 RCODE_TOP    = 15
 RCODE_CENTRE = 8
 
-# Buffer lag at 5 MHz, 1.62 degrees in the ac bench at tt (schematic). The
-# architecture's budget (Retlag Architecture, section 5.3) assumed 1.4.
-BUFFER_LAG_DEG = 1.6
+# Buffer lag at 5 MHz, 1.30 degrees in the ac bench at tt (schematic, 150 uA
+# a side). The architecture's budget (Retlag Architecture, section 5.3)
+# assumed 1.4.
+BUFFER_LAG_DEG = 1.3
 
 # The phase of -H is trimmed, so the target sits near 0 degrees. The tap's own
 # phase lies on the 180-degree cut of numpy.angle and flips sign between codes.

@@ -29,8 +29,8 @@ The macro has the following ports. Codes are static CMOS levels from the channel
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | INP, INN | input | differential signal, common mode at VCM within 30 mV, 100 mVpp differential nominal |
-| OUTP, OUTN | output | buffered output, common mode near 0.8 V, each side loaded by 1 pF |
-| VCM | output | common-mode reference for the preceding stage, 0.245 V at tt and 27 C, no DC load |
+| OUTP, OUTN | output | buffered output, common mode one follower Vgs above section 2 (the architecture's target is near 0.8 V), each side loaded by 1 pF |
+| VCM | output | common-mode reference for the preceding stage, 0.245 V at tt and 27 C (startup bench, whole run), no DC load |
 | FCODE4 to FCODE0 | input | FCODE[4:0], frequency trim, scales every section current |
 | RCODE3 to RCODE0 | input | RCODE[3:0], ratio trim, scales I01 alone |
 
@@ -41,25 +41,25 @@ The table gives each row of the specification from the whole `signoff run signof
 | Row | Limit | tt | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
 | f90_trimmed | at most 2 % | 0.88 % | 1.23 % (fs) | ac | met |
-| f90_drift | at most 6 % | 19.0 % (-20 C, 1.32 V) | 88.1 % (ss, 85 C, 1.08 V) | ac | missed |
-| flatness | at most 0.4 dB | 0.34 dB | 3.62 dB (fs) | ac | missed at corners |
+| f90_drift | at most 6 % | 19.0 % (-20 C, 1.32 V) | 88.0 % (ss, 85 C, 1.08 V) | ac | missed |
+| flatness | at most 0.4 dB | 0.34 dB | 3.61 dB (fs) | ac | missed at corners |
 | thd | at most -40 dBc | -40.9 dBc | -34.5 dBc (sf) | thd | missed at corners |
-| noise_typical | at most 200 uVrms | 224.0 uVrms | | noise | missed |
-| noise_slow_hot | at most 200 uVrms | | 308.1 uVrms (ss, 85 C) | noise | missed |
+| noise_typical | at most 200 uVrms | 222.0 uVrms | | noise | missed |
+| noise_slow_hot | at most 200 uVrms | | 305.3 uVrms (ss, 85 C) | noise | missed |
 | trim_yield | at least 0.95 | | 0.075 (ss, 40 samples) | ac | missed |
-| offset_sigma | at most 4 mV | | 1.85 mV (ss, 40 samples) | offset | met |
-| power | at most 1.6 mW | 1.42 mW | | power | met |
-| function_typical | at most 2.3 deg | 0.71 deg | | tap | met |
-| function_corners | at most 7.1 deg | 0.71 deg | 15.8 deg (fs) | tap | missed at ss and fs |
+| offset_sigma | at most 4 mV | | 1.84 mV (ss, 40 samples) | offset | met |
+| power | at most 1.6 mW | 1.54 mW | | power | met |
+| function_typical | at most 2.3 deg | 0.39 deg | | tap | met |
+| function_corners | at most 7.1 deg | 0.39 deg | 16.2 deg (fs) | tap | missed at ss and fs |
 | cmfb_phase_margin | at least 55 deg | 66.9 deg | no figure at ss and fs | cmfb | missed |
 | bias_startup | flag 1 | 1 | 1 at every corner | startup | met |
 | model_f90 | at most 3 % | | | model | not built |
 | thd_stretch | at most -46 dBc | -40.9 dBc | -34.5 dBc (sf) | thd | stretch, missed |
-| noise stretch rows | at most 120 uVrms | 224.0 uVrms | 308.1 uVrms (ss, 85 C) | noise | stretch, missed |
+| noise stretch rows | at most 120 uVrms | 222.0 uVrms | 305.3 uVrms (ss, 85 C) | noise | stretch, missed |
 
-The project adds three rows of its own. The headroom row (Vds - Vdsat of the output-node devices at least 50 mV) is met at every corner, cold and hot: its smallest figure is 64.0 mV at sf, 85 C. The two common-mode rows, with the input 30 mV off VCM and codes held, are missed: 103.5 % of f90 error at ss, 85 C, 1.08 V and 6.99 dB of flatness at tt, -20 C, 1.32 V.
+The project adds three rows of its own. The headroom row (Vds - Vdsat of the output-node devices at least 50 mV) is met at every corner, cold and hot: its smallest figure is 64.0 mV at sf, 85 C. The same bench prints the margin of the M1 tail, which is not a row: it falls to -62 mV at tt, 85 C and to -135 mV at fs, 85 C, 1.08 V, so the tail leaves saturation hot (listed as tail_headroom). The two common-mode rows, with the input 30 mV off VCM and codes held, are missed: 103.3 % of f90 error at ss, 85 C, 1.08 V and 6.99 dB of flatness at tt, -20 C, 1.32 V.
 
-At tt the trim procedure settles on FCODE 14 and RCODE 11 after 14 measurements. The tap's flat gain is -9.9 dB and the buffer lags 1.62 degrees at 5 MHz (ac bench, tt, schematic). The two sections then sit at 5.04 and 5.01 MHz.
+At tt the trim procedure settles on FCODE 14 and RCODE 11 after 14 measurements. The tap's flat gain is -10.0 dB and the buffer lags 1.30 degrees at 5 MHz (ac bench, tt, schematic). The two sections then sit at 5.04 and 5.01 MHz.
 
 ## 4 Setting up and running
 
