@@ -6,37 +6,53 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := ac thd noise power tap cmfb startup headroom
+CORNERS := tt ss ff sf fs
 
-.PHONY: deps tap check test signoff lock clean section neighbours thd-cold
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-# Python packages that the trim procedure and the benches import
+.PHONY: deps layout rules tap check test signoff lock clean section sensor neighbours thd-cold
+
+# Python packages that the trim procedure, the benches and the layout import
 deps:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
 
+# Drawn section and the project's own measurement of two kit rules on it
+layout: deps
+	$(PYTHON) layout/section.py
+
+rules: layout
+	$(PYTHON) layout/kitrules.py build/layout/section.gds section
+
 # Main job: trim and characterise the tap at typical
-tap: deps
+tap: layout
 	$(SIGNOFF) sim signoff/retlag.toml $(TYPICAL) --corner tt --samples 0
 
-# Tests, then every configuration whole
-check: test signoff
+# Tests, the kit rules, then every configuration whole
+check: test rules signoff
 
 test: deps
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
 # One-off runs of the design review, results kept in doc/design_review.rst
-section:
-	$(SIGNOFF) sim signoff/retlag.toml section --corner tt
+section: layout
+	$(SIGNOFF) sim signoff/retlag.toml section --corner tt --schematic
 
-neighbours:
+sensor:
+	@for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/retlag.toml sensor --corner $$corner --schematic \
+			--at vdd=1.08,1.32 --at temp=-20,85 || exit 1; \
+	done
+
+neighbours: layout
 	$(SIGNOFF) sim signoff/retlag.toml neighbours --corner tt
 
-thd-cold:
+thd-cold: layout
 	$(SIGNOFF) sim signoff/retlag.toml thd --corner tt --at temp=-20 --samples 0
 
 # Copy of the locked limits, for a developer's checkout beside shared/

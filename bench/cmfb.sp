@@ -2,10 +2,11 @@
 * ============================================================================
 * cmfb.sp - common-mode loop gain by voltage injection
 * ============================================================================
-* The tap is assembled from its blocks as in retlag_tap, with a series source
-* between each section output and its own loop's output sense. The section
-* output is a follower (about 3 kOhm) and the sense input is 100 kOhm or more,
-* so voltage injection alone is accurate to about 3 percent in gain.
+* The tap is assembled from its blocks as in retlag_tap, with its estimated
+* wire loads, and a series source between each section output and its own
+* loop's output sense. The section output is a follower (about 3 kOhm) and the
+* sense input is 400 kOhm a side, so voltage injection alone is accurate to
+* about 1 percent in gain.
 .param vdd=1.2
 .param fbit=0 rbit=0 loop1=1 loop2=0
 
@@ -30,13 +31,40 @@ rsn cmref inn 1k
 xbias  vdd 0 vcm irefdac irefbuf bias
 xfdac  vdd 0 irefdac f0 f1 f2 f3 f4 if1 if2 ifr freq_dac
 xrdac  vdd 0 ifr r0 r1 r2 r3 ir1 ir2 ratio_dac
-xsec1  vdd 0 inp inn s1p s1n g1p g1n d1p d1n if1 ir1 allpass
-xcm1   vdd 0 inp inn k1p k1n g1p g1n d1p d1n if1 cmfb
-xsec2  vdd 0 s1p s1n s2p s2n g2p g2n d2p d2n if2 ir2 allpass
-xcm2   vdd 0 s1p s1n k2p k2n g2p g2n d2p d2n if2 cmfb
+xsec1  vdd 0 inp inn s1p s1n g1p g1n d1p d1n w1 if1 ir1 allpass
+xcm1   vdd 0 inp inn k1p k1n w1 if1 cmfb
+xsec2  vdd 0 s1p s1n s2p s2n g2p g2n d2p d2n w2 if2 ir2 allpass
+xcm2   vdd 0 s1p s1n k2p k2n w2 if2 cmfb
 xbuf   vdd 0 s2p s2n outp outn irefbuf buffer
 xloadp outp 0 cap_cmim w=25.8u l=25.8u
 xloadn outn 0 cap_cmim w=25.8u l=25.8u
+
+* estimated wire loads, as in retlag_tap
+cwi1p  inp      0 30f
+cwi1n  inn      0 30f
+cws1p  s1p      0 20f
+cws1n  s1n      0 20f
+cws2p  s2p      0 20f
+cws2n  s2n      0 20f
+cwg1p  g1p      0 10f
+cwg1n  g1n      0 10f
+cwg2p  g2p      0 10f
+cwg2n  g2n      0 10f
+cwd1p  d1p      0 10f
+cwd1n  d1n      0 10f
+cwd2p  d2p      0 10f
+cwd2n  d2n      0 10f
+cww1   w1       0 10f
+cww2   w2       0 10f
+cwf1   if1      0 40f
+cwf2   if2      0 40f
+cwr1   ir1      0 40f
+cwr2   ir2      0 40f
+cwfr   ifr      0 20f
+cwrd   irefdac  0 20f
+cwrb   irefbuf  0 40f
+cwop   outp     0 30f
+cwon   outn     0 30f
 
 * common-mode injection, one loop at a time
 vk1p k1p s1p dc 0 ac {loop1}

@@ -32,15 +32,15 @@ xloadn outn 0 cap_cmim w=25.8u l=25.8u
 .option method=gear reltol=1e-4
 .control
 op
-let gm2_us = 1e6 * @n.xdut.xsec1.xm2p.nsg13_lv_nmos[gm]
-let gmb2_us = 1e6 * @n.xdut.xsec1.xm2p.nsg13_lv_nmos[gmb]
-let gm1_us = 1e6 * @n.xdut.xsec1.xm1p.nsg13_lv_pmos[gm]
-let gmx_us = 1e6 * @n.xdut.xsec1.xmxp.nsg13_lv_pmos[gm]
-let cgs2_pf = 1e12 * (abs(@n.xdut.xsec1.xm2p.nsg13_lv_nmos[cgs]) + abs(@n.xdut.xsec1.xmcp.nsg13_lv_nmos[cgg]))
-let i01_ua = 1e6 * abs(@n.xdut.xsec1.xm1p.nsg13_lv_pmos[ids])
-let i02_ua = 1e6 * @n.xdut.xsec1.xm2p.nsg13_lv_nmos[ids]
-let ix_ua = 1e6 * abs(@n.xdut.xsec1.xmxp.nsg13_lv_pmos[ids])
-let id_ua = 1e6 * @n.xdut.xsec1.xmdp.nsg13_lv_nmos[ids]
+let gm2_us = 1e6 * @n.xdut.xsec1.xap.xm2p.nsg13_lv_nmos[gm]
+let gmb2_us = 1e6 * @n.xdut.xsec1.xap.xm2p.nsg13_lv_nmos[gmb]
+let gm1_us = 1e6 * @n.xdut.xsec1.xap.xm1p.nsg13_lv_pmos[gm]
+let gmx_us = 1e6 * @n.xdut.xsec1.xap.xmxp.nsg13_lv_pmos[gm]
+let cgs2_pf = 1e12 * (abs(@n.xdut.xsec1.xap.xm2p.nsg13_lv_nmos[cgs]) + abs(@n.xdut.xsec1.xap.xmcp.nsg13_lv_nmos[cgg]))
+let i01_ua = 1e6 * abs(@n.xdut.xsec1.xap.xm1p.nsg13_lv_pmos[ids])
+let i02_ua = 1e6 * @n.xdut.xsec1.xap.xm2p.nsg13_lv_nmos[ids]
+let ix_ua = 1e6 * abs(@n.xdut.xsec1.xap.xmxp.nsg13_lv_pmos[ids])
+let id_ua = 1e6 * @n.xdut.xsec1.xap.xmdp.nsg13_lv_nmos[ids]
 let sensor_pole_mhz = 1e-6 * gmx_us * 1e-6 / (2 * pi * cgs2_pf * 1e-12)
 print gm1_us gm2_us gmb2_us gmx_us cgs2_pf i01_ua i02_ua ix_ua id_ua sensor_pole_mhz
 ac dec 40 100k 30meg

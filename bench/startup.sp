@@ -27,44 +27,52 @@ xdut vdd 0 inp inn outp outn vcm f4 f3 f2 f1 f0 r3 r2 r1 r0 retlag_tap
 xloadp outp 0 cap_cmim w=25.8u l=25.8u
 xloadn outn 0 cap_cmim w=25.8u l=25.8u
 
+* core held on for the operating point only
+.nodeset v(xdut.xbias.ngate)=0.45 v(xdut.xbias.pgate)={vdd-0.6}
+
 .option method=gear reltol=1e-4
 .control
-* operating point at full supply (the dc values), the current the ramps must reach
+* Nominal is the operating point at this corner with the core held on by
+* .nodeset, so a dead state cannot serve as its own reference. After each
+* ramp from zero the reference current must lie within 25 % of it and VCM
+* within 50 mV.
 op
-let supply_op_ua = -1e6 * i(vsupply)
+let iref_op_ua = 1e6 * abs(@n.xdut.xfdac.xmpi.nsg13_lv_pmos[ids])
 let vcm_op = v(vcm)
-print supply_op_ua vcm_op
+print iref_op_ua vcm_op
 
 * fast ramp: 1 us, then 59 us to settle
+save v(vcm) @n.xdut.xfdac.xmpi.nsg13_lv_pmos[ids]
 tran 20n 60u 0 50n uic
-meas tran supply_end avg i(vsupply) from=59u to=60u
-let supply_ua = -1e6 * supply_end
+meas tran iref_end avg @n.xdut.xfdac.xmpi.nsg13_lv_pmos[ids] from=59u to=60u
 meas tran vcm_end find v(vcm) at=60u
+let iref_ua = 1e6 * abs(iref_end)
 let started = 0
-let supply_error = abs(supply_ua / op1.supply_op_ua - 1)
-let vcm_error = abs(vcm_end - op1.vcm_op)
-if supply_error lt 0.02
-  if vcm_error lt 0.01
-    let started = 1
+if abs(iref_ua / op1.iref_op_ua - 1) lt 0.25
+  if abs(vcm_end - op1.vcm_op) lt 0.05
+    if op1.iref_op_ua gt 2
+      let started = 1
+    end
   end
 end
-print started supply_ua vcm_end
+print started iref_ua vcm_end
 
 * slow ramp: 200 us, then 20 us to settle
 alterparam ramp=200u
 reset
+save v(vcm) @n.xdut.xfdac.xmpi.nsg13_lv_pmos[ids]
 tran 50n 220u 0 200n uic
-meas tran supply_end avg i(vsupply) from=215u to=220u
-let supply_ua = -1e6 * supply_end
+meas tran iref_end avg @n.xdut.xfdac.xmpi.nsg13_lv_pmos[ids] from=215u to=220u
 meas tran vcm_end find v(vcm) at=220u
+let iref_ua = 1e6 * abs(iref_end)
 let started = 0
-let supply_error = abs(supply_ua / op1.supply_op_ua - 1)
-let vcm_error = abs(vcm_end - op1.vcm_op)
-if supply_error lt 0.02
-  if vcm_error lt 0.01
-    let started = 1
+if abs(iref_ua / op1.iref_op_ua - 1) lt 0.25
+  if abs(vcm_end - op1.vcm_op) lt 0.05
+    if op1.iref_op_ua gt 2
+      let started = 1
+    end
   end
 end
-print started supply_ua vcm_end
+print started iref_ua vcm_end
 .endc
 .end

@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 from retlag import measure
-from tapsim import control, fixture, printed, simulate, table, trim, conditions, bits
+from retlag.trim import TrimError
+from tapsim import SimulationError, control, fixture, printed, simulate, table, trim, conditions, bits
 
 F90_LIMIT_PCT = 2.0
 FLATNESS_LIMIT_DB = 0.4
@@ -18,8 +19,18 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def trimmed(run):
-    result = trim(run)
+def trimmed(run, binned_is_a_miss=False):
+    # A binned part is a miss in the ac bench's yield, and a bench that has
+    # no codes to run with fails.
+    try:
+        result = trim(run)
+    except TrimError as error:
+        report("trim_failed", 1)
+        print(f"trim failed: {error}", file=sys.stderr)
+        if binned_is_a_miss:
+            return None
+        sys.exit(1)
+    report("trim_failed", 0)
     report("fcode", result.fcode)
     report("rcode", result.rcode)
     report("trim_measurements", result.measurements)
@@ -50,7 +61,10 @@ def sweep(run, name, codes, common_offset=0.0):
 
 def ac():
     run = conditions()
-    codes = trimmed(run)
+    codes = trimmed(run, binned_is_a_miss=True)
+    if codes is None:
+        report("meets", 0)
+        return
 
     frequency, (first, second, tap, buffer) = sweep(run, "ac", codes)
     errors = [measure.f90_error_pct(measure.f90_hz(frequency, section)) for section in (first, second)]
@@ -104,6 +118,36 @@ def thd():
 # noise: input-referred, 0.5 to 10 MHz
 # ----------------------------------------------------------------------------
 
+BLOCKS = {"xsec1": "section1", "xsec2": "section2", "xbuf": "buffer"}
+
+# Device groups by instance name, longest prefix first
+DEVICE_GROUPS = [
+    ("xap.xm1", "m1_pair"), ("xap.xmt", "tail"), ("xap.xm2", "m2_pair"),
+    ("xap.xmc", "capacitor"), ("xap.xmx", "mx"), ("xap.xmg", "mx_bias"),
+    ("xap.xmrp", "removal"), ("xap.xmrn", "removal"), ("xap.xmd", "diode"),
+    ("xap.xmk", "copy"), ("xap.xms", "sinks"), ("xap.", "local_bias"), ("xcm.", "loop"),
+    ("xmf", "followers"), ("xmc", "current_sources"), ("xmb", "current_sources"),
+]
+
+
+def noise_group(name):
+    """Group of one generator: its block, and its device group where named.
+
+    The drawn section is extracted with devices renumbered, so its generators
+    are grouped by section alone.
+    """
+    path = name.split(".", 1)[1] if "." in name else name
+    parts = path.split(".")
+    if len(parts) < 3 or parts[0] != "xdut":
+        return "source"
+    block = BLOCKS.get(parts[1], "bias")
+    inner = ".".join(parts[2:])
+    for prefix, label in DEVICE_GROUPS:
+        if block != "bias" and inner.startswith(prefix):
+            return f"{block}_{label}"
+    return block
+
+
 def noise():
     run = conditions()
     codes = trimmed(run)
@@ -111,15 +155,30 @@ def noise():
         "op",
         "ac lin 1 1meg 1meg",
         "let flat = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
-        "print flat",
-        "noise v(outp, outn) vsig dec 40 100k 30meg",
+        "let section1 = db((v(xdut.s1p) - v(xdut.s1n)) / (v(inp) - v(inn)))",
+        "let section2 = db((v(xdut.s2p) - v(xdut.s2n)) / (v(xdut.s1p) - v(xdut.s1n)))",
+        "print flat section1 section2",
+        "noise v(outp, outn) vsig dec 40 100k 30meg 1",
         "setplot noise1",
         "wrdata noise.dat inoise_spectrum",
+        "set filetype=ascii",
+        "write generators.raw",
     ]
     output = simulate(run, "noise", fixture(run, codes.fcode, codes.rcode) + control(analyses))
     frequency, (density,) = table(run["folder"] / "noise.dat", 1)
     report("vin_uvrms", measure.integrated_uvrms(frequency, density))
     report("flat_gain_db", printed(output, "flat"))
+    report("section1_gain_db", printed(output, "section1"))
+    report("section2_gain_db", printed(output, "section2"))
+
+    # Share of each group, summed from the generators
+    raw = run["folder"] / "generators.raw"
+    if not raw.is_file():
+        raise SimulationError("generators.raw was not written")
+    names, values = measure.read_ascii_raw(raw.read_text())
+    shares = measure.generator_shares(names, values, noise_group)
+    for label, share in sorted(shares.items(), key=lambda item: -item[1]):
+        report(f"share_{label}", share)
 
 
 # ----------------------------------------------------------------------------

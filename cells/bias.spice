@@ -7,39 +7,47 @@
 * ----------------------------------------------------------------------------
 * Beta multiplier
 * ----------------------------------------------------------------------------
-* Both mirrors are self-biased wide-swing cascodes. Each cascode gate sits one
-* rppd drop from its mirror gate, so the core needs no extra bias branch.
+* The PMOS cascode gate comes from its own diode branch, so XMC2 returns to
+* pgate instead of sitting one rppd drop below it. This keeps the NMOS stack
+* in saturation at 1.08 V, 85 C. Each PMOS cascode sits in its own n-well tied
+* to its source, which lowers its Vsg by about 0.1 V.
 
 * PMOS mirror
-XMP1   psrc1     pgate     VDD       VDD       sg13_lv_pmos  w=40u     l=4u     ng=8    $ 0.5 uA/sq, long L against VDD drift
-XMPC1  ncasc     pcasc     psrc1     VDD       sg13_lv_pmos  w=10u     l=0.5u   ng=2    $ dense cascode for Vsd margin when hot
-XMP2   psrc2     pgate     VDD       VDD       sg13_lv_pmos  w=40u     l=4u     ng=8    $ matches XMP1
-XMPC2  pgate     pcasc     psrc2     VDD       sg13_lv_pmos  w=10u     l=0.5u   ng=2    $ matches XMPC1
-XRP    pgate     pcasc     VSS                 rppd          w=0.5u    l=62u            $ 0.16 V cascode drop at 5 uA
+XMP1   psrc1     pgate     VDD       VDD       sg13_lv_pmos  w=14u     l=4u     ng=2    $ 1.5 uA/sq, Vsg spans both Vdsat at ff hot
+XMPC1  ncasc     pcasc     psrc1     psrc1     sg13_lv_pmos  w=80u     l=0.5u   ng=16   $ weak inversion for low Vsg
+XMP2   psrc2     pgate     VDD       VDD       sg13_lv_pmos  w=14u     l=4u     ng=2    $ matches XMP1
+XMPC2  pgate     pcasc     psrc2     psrc2     sg13_lv_pmos  w=80u     l=0.5u   ng=16   $ matches XMPC1
+
+* PMOS cascode bias
+* The diode is short-channel because its Vsg then drifts with temperature as
+* the cascode's does. An rppd drop grows by 80 % from ss cold to ff hot, more
+* than the window between XMP2 and XMPC2 allows.
+XMPD   pcasc     pcasc     VDD       VDD       sg13_lv_pmos  w=0.45u   l=0.25u  ng=1    $ XMP2 Vsd 53 to 65 mV over Vdsat
+XMNP   pcasc     ngate     VSS       VSS       sg13_lv_nmos  w=10u     l=4u     ng=2    $ XMN1 / 2, 2.6 uA
 
 * NMOS pair
-XRC    ncasc     ngate     VSS                 rppd          w=0.5u    l=77u            $ 0.2 V cascode drop at 5 uA
+XRC    ncasc     ngate     VSS                 rppd          w=0.5u    l=72u            $ 0.19 V cascode drop at 5 uA
 XMN1   ngate     ngate     VSS       VSS       sg13_lv_nmos  w=20u     l=4u     ng=4    $ 1 uA/sq at 5 uA
-XMC2   pcasc     ncasc     mid       VSS       sg13_lv_nmos  w=80u     l=4u     ng=16   $ low Vth keeps loop gain above 1 near zero current
+XMC2   pgate     ncasc     mid       VSS       sg13_lv_nmos  w=160u    l=4u     ng=32   $ low Vgs leaves XMN2 its margin cold
 XMN2   mid       ngate     degen     VSS       sg13_lv_nmos  w=80u     l=4u     ng=16   $ K = 4
-XRS    degen     VSS       VSS                 rppd          w=0.5u    l=20.5u          $ sets 5 uA per branch at tt
+XRS    degen     VSS       VSS                 rppd          w=0.5u    l=20.75u         $ sets 5 uA per branch at tt
 
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* The stacked diodes see about 0.85 V while the core is off and pull it on.
-* Running, pcasc sits less than 0.25 V above ncasc, so under 10 nA flows.
+* While the core is off, XMNP is off and pcasc floats up to VDD less one
+* diode, so XMS1 pulls ncasc and then ngate up. Running, pcasc sits at most
+* 0.39 V above ncasc (ff, -20 C, 1.32 V), which leaks under 10 nA.
 
-XMS1   pcasc     pcasc     chain     VSS       sg13_lv_nmos  w=0.3u    l=1u     ng=1    $ weak, nA leakage when running
-XMS2   chain     chain     ncasc     VSS       sg13_lv_nmos  w=0.3u    l=1u     ng=1    $ second diode for the 1.32 V margin
+XMS1   ncasc     ncasc     pcasc     VDD       sg13_lv_pmos  w=0.3u    l=4u     ng=1    $ weak, nA leakage when running
 
 * ----------------------------------------------------------------------------
 * Reference outputs
 * ----------------------------------------------------------------------------
 
-XMO1   IREF_DAC  ncasc     sink1     VSS       sg13_lv_nmos  w=80u     l=10u    ng=16   $ long cascode, under 1 % loss at 0.40 V
+XMO1   IREF_DAC  ncasc     sink1     VSS       sg13_lv_nmos  w=160u    l=10u    ng=32   $ long for under 1 % loss, wide for low Vgs
 XMB1   sink1     ngate     VSS       VSS       sg13_lv_nmos  w=40u     l=4u     ng=8    $ 2 x XMN1 for 10 uA
-XMO2   IREF_BUF  ncasc     sink2     VSS       sg13_lv_nmos  w=80u     l=10u    ng=16   $ matches XMO1
+XMO2   IREF_BUF  ncasc     sink2     VSS       sg13_lv_nmos  w=160u    l=10u    ng=32   $ matches XMO1
 XMB2   sink2     ngate     VSS       VSS       sg13_lv_nmos  w=40u     l=4u     ng=8    $ matches XMB1
 
 * ----------------------------------------------------------------------------
@@ -51,9 +59,9 @@ XMB2   sink2     ngate     VSS       VSS       sg13_lv_nmos  w=40u     l=4u     
 * stays 70 to 100 mV above the sink's saturation voltage at every corner
 * without an rppd drop.
 
-XMP3   psrc3     pgate     VDD       VDD       sg13_lv_pmos  w=115.2u  l=4u     ng=24   $ 2.88 x XMP2 gives 14.4 uA
-XMPC3  replica   pcasc     psrc3     VDD       sg13_lv_pmos  w=28.8u   l=0.5u   ng=6    $ 2.88 x XMPC2
-XMR    replica   replica   VSS       VSS       sg13_lv_nmos  w=5u      l=1u     ng=1    $ sink finger and current density
+XMP3   psrc3     pgate     VDD       VDD       sg13_lv_pmos  w=40.32u  l=4u     ng=6    $ 2.88 x XMP2 gives 14.4 uA
+XMPC3  replica   pcasc     psrc3     psrc3     sg13_lv_pmos  w=230.4u  l=0.5u   ng=48   $ 2.88 x XMPC2
+XMR    replica   replica   VSS       VSS       sg13_lv_nmos  w=4u      l=1u     ng=1    $ above the sink density, margin at FCODE 31
 XMF    VDD       replica   VCM       VSS       sg13_lv_nmos  w=80u     l=1u     ng=16   $ weak inversion at 0.6 uA
 XMFB   VCM       ngate     VSS       VSS       sg13_lv_nmos  w=2.5u    l=4u     ng=1    $ XMN1 / 8, 0.6 uA
 XCV    VCM       VSS                           cap_cmim      w=20u     l=20u            $ 0.6 pF against gate kickback

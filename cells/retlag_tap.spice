@@ -15,14 +15,12 @@ xrdac  VDD VSS IFR RCODE0 RCODE1 RCODE2 RCODE3 IR1 IR2 ratio_dac
 * ----------------------------------------------------------------------------
 * Section 1
 * ----------------------------------------------------------------------------
-xsec1  VDD VSS INP INN S1P S1N G1P G1N D1P D1N IF1 IR1 allpass
-xcm1   VDD VSS INP INN S1P S1N G1P G1N D1P D1N IF1 cmfb
+xsec1  VDD VSS INP INN S1P S1N G1P G1N D1P D1N W1 IF1 IR1 section
 
 * ----------------------------------------------------------------------------
 * Section 2
 * ----------------------------------------------------------------------------
-xsec2  VDD VSS S1P S1N S2P S2N G2P G2N D2P D2N IF2 IR2 allpass
-xcm2   VDD VSS S1P S1N S2P S2N G2P G2N D2P D2N IF2 cmfb
+xsec2  VDD VSS S1P S1N S2P S2N G2P G2N D2P D2N W2 IF2 IR2 section
 
 * ----------------------------------------------------------------------------
 * Output buffer
@@ -33,20 +31,13 @@ xbuf   VDD VSS S2P S2N OUTP OUTN IREF_BUF buffer
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 * Inter-block routing before layout, at about 0.1 fF/um on Metal2 and Metal3.
+* The drawn sections bring their own extracted wiring.
 cwi1p  INP      VSS 30f                                        $ 300 um input run
 cwi1n  INN      VSS 30f
 cws1p  S1P      VSS 20f                                        $ 200 um between sections
 cws1n  S1N      VSS 20f
 cws2p  S2P      VSS 20f                                        $ 200 um into the buffer
 cws2n  S2N      VSS 20f
-cwg1p  G1P      VSS 10f                                        $ section to loop
-cwg1n  G1N      VSS 10f
-cwg2p  G2P      VSS 10f
-cwg2n  G2N      VSS 10f
-cwd1p  D1P      VSS 10f
-cwd1n  D1N      VSS 10f
-cwd2p  D2P      VSS 10f
-cwd2n  D2N      VSS 10f
 cwf1   IF1      VSS 40f                                        $ bias runs from the DACs
 cwf2   IF2      VSS 40f
 cwr1   IR1      VSS 40f

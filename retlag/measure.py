@@ -151,6 +151,73 @@ def integrated_uvrms(freq, density, low=0.5e6, high=10e6):
 
 
 # ---------------------------------------------------------------------------
+# Noise generators
+# ---------------------------------------------------------------------------
+
+def read_ascii_raw(text):
+    """Names and values (one column a vector) of an ngspice ASCII raw file."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError) as error:
+        raise ValueError("not an ngspice ASCII raw file") from error
+
+    names = []
+    for line in lines[start:values_at]:
+        fields = line.strip("\n").split("\t")
+        if len(fields) < 3:
+            raise ValueError(f"unreadable variable line {line!r}")
+        names.append(fields[2])
+    if len(names) != count:
+        raise ValueError(f"{len(names)} variables listed against {count} declared")
+
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{len(tokens)} values for {points} points of {count} vectors")
+    try:
+        table = numpy.array([float(token) for token in tokens]).reshape(points, count + 1)
+    except ValueError as error:
+        raise ValueError("raw file holds a value that is not a number") from error
+    if not numpy.array_equal(table[:, 0], numpy.arange(points)):
+        raise ValueError("raw file points are out of order")
+    return names, table[:, 1:]
+
+
+def generator_shares(names, values, group, low=0.5e6, high=10e6):
+    """Share of the output noise power in the band of each group of generators.
+
+    The generators are the onoise_ vectors that no other vector extends by a
+    suffix, since ngspice also writes a device's own total beside them. A name
+    that appears twice counts twice.
+    """
+    names = list(names)
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise ValueError("no frequency or onoise_spectrum vector")
+    frequency = values[:, names.index("frequency")]
+    total = values[:, names.index("onoise_spectrum")]
+
+    stems = {"_".join(parts[:cut]) for parts in (name.split("_") for name in names)
+             for cut in range(1, len(parts))}
+    generators = [index for index, name in enumerate(names)
+                  if name.startswith("onoise_") and name != "onoise_spectrum" and name not in stems]
+    if not generators:
+        raise ValueError("no noise generator vectors")
+
+    band_total = integrated_uvrms(frequency, total, low, high) ** 2
+    if band_total <= 0:
+        raise ValueError("onoise_spectrum is zero over the band")
+    shares = {}
+    for index in generators:
+        power = integrated_uvrms(frequency, values[:, index], low, high) ** 2
+        label = group(names[index])
+        shares[label] = shares.get(label, 0.0) + power / band_total
+    return shares
+
+
+# ---------------------------------------------------------------------------
 # Transient
 # ---------------------------------------------------------------------------
 

@@ -22,22 +22,25 @@ FCODE_TOP    = 31
 RCODE_TOP    = 15
 RCODE_CENTRE = 8
 
-# Buffer lag at 5 MHz, 1.30 degrees in the ac bench at tt (schematic, 150 uA
+# Buffer lag at 5 MHz, 1.90 degrees in the ac bench at tt (schematic, 75 uA
 # a side). The architecture's budget (Retlag Architecture, section 5.3)
 # assumed 1.4.
-BUFFER_LAG_DEG = 1.3
+BUFFER_LAG_DEG = 1.9
 
 # The phase of -H is trimmed, so the target sits near 0 degrees. The tap's own
 # phase lies on the 180-degree cut of numpy.angle and flips sign between codes.
 PHASE_TARGET_DEG = -BUFFER_LAG_DEG / 2
 RATIO_TARGET_DB  = 0.0
 
-# The searches take at most 7 and 5 new readings, so a revisit of 8 codes
-# keeps the worst case at the limit. Errors within TIE go to the lower code.
+# The bound holds by construction: _Bench refuses any reading past the limit.
+# The FCODE search takes at most 7 readings and the RCODE search at most 5 new
+# ones (its first midpoint, RCODE 8, was read by the FCODE search), so the
+# revisit has at least 8 left: its start is already read, then its predicted
+# code and a walk of 7. A revisit that needs more raises TrimError.
+# Errors within TIE go to the lower code.
 MEASUREMENT_LIMIT   = 20
 PHASE_TOLERANCE_DEG = 0.05
 RATIO_TOLERANCE_DB  = 0.01
-REVISIT_SPAN        = 8
 TIE                 = 1e-9
 
 
@@ -126,6 +129,10 @@ class _Bench:
             self.cache[key] = _figures(self.measure(fcode, rcode), fcode, rcode)
         return self.cache[key]
 
+    @property
+    def left(self):
+        return MEASUREMENT_LIMIT - len(self.measured)
+
 
 # ---------------------------------------------------------------------------
 # Code searches
@@ -152,6 +159,9 @@ class _Sweep:
     def pair(self, code):
         return _pair(*self.codes(code))
 
+    def known(self, code):
+        return self.codes(code) in self.bench.cache
+
     def __call__(self, code):
         if code not in self.values:
             phase, ratio = self.bench.read(*self.codes(code))
@@ -176,15 +186,32 @@ def _nearest(sweep, lower, upper, target):
     return upper
 
 
+def _end(sweep, code, target):
+    """The end code 0 or top, reached with the target beyond its reading."""
+    # Target met at an end code: the target lies between the end's reading and
+    # its neighbour's (then _nearest picks the end, within half a step, as at
+    # any other code), or beyond the end's reading by no more than the sweep's
+    # tolerance, the allowance for measurement noise. Farther is out of range,
+    # so the part is binned instead of trimmed to the end code.
+    value = sweep(code)
+    short = target - value if code == sweep.top else value - target
+    if short > sweep.tolerance:
+        side = "below" if code == sweep.top else "above"
+        raise TrimError(f"{sweep.pair(code)}: {sweep.figure} is {value:.3f} {sweep.unit}, "
+                        f"{short:.3f} {sweep.unit} {side} its target {target:.3f} {sweep.unit} "
+                        f"at the end of the {sweep.varied} range")
+    return code
+
+
 def _bisect(sweep, target):
     lower, upper = 0, sweep.top
 
     # Both ends first, so a reversed code fails here
     first, last = sweep(lower), sweep(upper)
     if target <= first:
-        return lower
+        return _end(sweep, lower, target)
     if target > last:
-        return upper
+        return _end(sweep, upper, target)
 
     while upper - lower > 1:
         middle = (lower + upper + 1) // 2
@@ -196,15 +223,17 @@ def _bisect(sweep, target):
 
 
 def _walk(sweep, start, target):
+    """Step from start one code at a time until the target is passed."""
     step = 1 if sweep(start) < target else -1
     code = start
     while True:
         following = code + step
         if not 0 <= following <= sweep.top:
-            return code
-        if abs(following - start) > REVISIT_SPAN:
+            return _end(sweep, code, target)
+        if not sweep.known(following) and sweep.bench.left <= 0:
             raise TrimError(f"{sweep.pair(code)}: {sweep.figure} still short of its target "
-                            f"{REVISIT_SPAN} codes from {sweep.varied} {start}")
+                            f"{abs(code - start)} codes from {sweep.varied} {start}, with all "
+                            f"{MEASUREMENT_LIMIT} measurements used")
         if step > 0 and sweep(following) >= target:
             return _nearest(sweep, code, following, target)
         if step < 0 and sweep(following) < target:
@@ -217,7 +246,8 @@ def _revisit(first, sweep, start, target):
 
     The ratio trim moves the zero of each section, so the phase at 5 MHz can
     shift by several FCODE steps. The end readings of the first search give
-    the phase per code, which places the walk next to its answer.
+    the phase per code, which places the walk next to its answer. The walk
+    may use only the measurements left under MEASUREMENT_LIMIT.
     """
     slope = (first(first.top) - first(0)) / first.top
     if slope <= 0:

@@ -7,7 +7,8 @@ import math
 import numpy
 import pytest
 
-from retlag.measure import (f90_error_pct, f90_hz, integrated_uvrms, mean_power_mw,
+from retlag.measure import (f90_error_pct, f90_hz, generator_shares, integrated_uvrms, mean_power_mw,
+                            read_ascii_raw,
                             phase_lag_error_deg, ripple_db, thd_dbc, tone_phase_deg, worst)
 
 
@@ -370,3 +371,72 @@ def test_worst_keeps_sign():
 def test_worst_bad_inputs_fail(values, kind):
     with pytest.raises(ValueError):
         worst(values, kind=kind)
+
+
+# ---------------------------------------------------------------------------
+# Noise generators
+# ---------------------------------------------------------------------------
+
+def raw_text(columns, frequencies=(0.1e6, 1e6, 5e6, 20e6)):
+    """An ngspice ASCII raw file with constant densities, one per column."""
+    names = ["frequency", "onoise_spectrum"] + [name for name, _ in columns]
+    total = math.sqrt(sum(value ** 2 for name, value in columns if name in GENERATORS))
+    lines = ["Title: case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequencies)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, frequency in enumerate(frequencies):
+        lines.append(f" {point}\t{frequency:.15e}")
+        lines += [f"\t{value:.15e}" for value in [total] + [value for _, value in columns]]
+    return "\n".join(lines) + "\n"
+
+
+GENERATORS = ("onoise_n.xdut.x1.nsg13_lv_nmos_idid", "onoise_n.xdut.x1.nsg13_lv_nmos_flicker",
+              "onoise_r.xdut.r2")
+
+# Device total 9 (ignored), its generators 2, 1 and 1 (flicker written twice)
+# and a resistor of sqrt(10): powers 6 and 10 of 16.
+DEVICE_AND_RESISTOR = [
+    ("onoise_n.xdut.x1.nsg13_lv_nmos", 9e-9),
+    ("onoise_n.xdut.x1.nsg13_lv_nmos_idid", 2e-9),
+    ("onoise_n.xdut.x1.nsg13_lv_nmos_flicker", 1e-9),
+    ("onoise_n.xdut.x1.nsg13_lv_nmos_flicker", 1e-9),
+    ("onoise_r.xdut.r2", math.sqrt(10) * 1e-9),
+]
+
+
+def block(name):
+    return name.split(".")[2]
+
+
+def test_generator_shares_known_answer():
+    names, values = read_ascii_raw(raw_text(DEVICE_AND_RESISTOR))
+    shares = generator_shares(names, values, block)
+    assert shares["x1"] == pytest.approx(6 / 16, rel=1e-6)
+    assert shares["r2"] == pytest.approx(10 / 16, rel=1e-6)
+
+
+def test_generator_shares_either_order():
+    names, values = read_ascii_raw(raw_text(DEVICE_AND_RESISTOR[::-1]))
+    shares = generator_shares(names, values, block)
+    assert shares["x1"] == pytest.approx(6 / 16, rel=1e-6)
+    assert shares["r2"] == pytest.approx(10 / 16, rel=1e-6)
+
+
+def test_generator_shares_without_generators_fail():
+    names, values = read_ascii_raw(raw_text([("inoise_spectrum", 1e-9)]))
+    with pytest.raises(ValueError):
+        generator_shares(names, values, block)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("Values:\n", ""),
+    lambda text: text.replace("No. Points: 4", "No. Points: 5"),
+    lambda text: text.replace("No. Variables: 7", "No. Variables: 8"),
+    lambda text: text.replace("1.000000000000000e-09", "nan?", 1),
+    lambda text: text[: len(text) // 2],
+    lambda text: "",
+])
+def test_garbled_raw_fails(damage):
+    with pytest.raises(ValueError):
+        read_ascii_raw(damage(raw_text(DEVICE_AND_RESISTOR)))
