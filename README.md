@@ -2,7 +2,9 @@
 
 Retlag is a trimmed analog delay tap for the receive channel of an ultrasound imaging chip. It is a hard macro on IHP SG13G2, built from 1.2 V sg13_lv devices, that every beamforming channel instances. Two cascaded first-order MOS-only allpass sections each turn a 5.0 MHz tone by 90 degrees, so the tap delays it by 180 degrees (100 ns). The capacitor of each section is the gate capacitance between the G node and the output, enlarged by a current mirror of ratio K = 1 that senses its current through the follower Mx, after the capacitance multiplier of "Design Considerations of MOS-Only Allpass Filters" (Yildiz, Toker, Kilinc, Ozoguz), section 5. The production tester trims each part once at 1.2 V and 27 C with the Python procedure in `retlag/trim.py`, and the two codes are then held on the macro's pins.
 
-The design is a first cut at transistor level. It does its job at typical, and every row of the specification has a bench that runs at all five corners. Most rows are not yet met at the corners; section 3 and `signoff/pending` say which and why.
+Mx runs at a fixed current that nothing moves. Each section's common-mode loop holds its output common mode to its input common mode by driving the n-well that the two Mx devices share, so the level shift moves by body effect alone. The section with its loop is drawn by `layout/section.py`, passes the kit's DRC and an LVS match, and both sections of the tap simulate its extracted netlist.
+
+The design works at typical and at every corner, and every row of the specification has a bench that runs at all five corners. Section 3 and `signoff/pending` say which rows are not yet met and why.
 
 ## 1 Block diagram
 
@@ -16,9 +18,10 @@ The signal path and the bias distribution are shown below.
    +------+   +----------+   +-----------+      IR1, IR2 follow FCODE and RCODE
       |  VCM       | IF1, IF2       | IR1, IR2
       v            v                v
- INP  +------------------+   +------------------+   +--------+  OUTP
- ---->| allpass + cmfb 1 |-->| allpass + cmfb 2 |-->| buffer |------> 1 pF cap_cmim
- INN  +------------------+   +------------------+   +--------+  OUTN   per side
+ INP  +-----------+   +-----------+   +--------+  OUTP
+ ---->| section 1 |-->| section 2 |-->| buffer |------> 1 pF cap_cmim
+ INN  +-----------+   +-----------+   +--------+  OUTN   per side
+       allpass and cmfb, drawn once and used twice
 ```
 
 ## 2 Ports
@@ -63,16 +66,16 @@ At tt the trim procedure settles on FCODE 14 and RCODE 11 after 14 measurements.
 
 ## 4 Setting up and running
 
-The project needs the tools of the `chip` machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (`requirements.txt`), GNU make, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends SIGNOFF OPEN.
+The project needs the tools of the `chip` machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and netgen, Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`), GNU make, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends SIGNOFF OPEN.
 
 Two commands do all the set-up and checking on a fresh machine:
 
 ```
-make tap      # trims and characterises the tap at typical and prints its figures
-make check    # pytest, then signoff run on each configuration in signoff/
+make tap      # draws the section, trims and characterises the tap at typical
+make check    # pytest, the kit-rule scripts on the drawn section, then signoff run on each configuration
 ```
 
-`make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section`, `make neighbours` and `make thd-cold`; their results stand in the design review findings, section 2 (One-off runs).
+`make layout` writes `build/layout/section.gds`, and `make rules` measures LU.b and the wide-metal spacing on it with `layout/kitrules.py`. `signoff/section.toml` checks the drawn section alone (DRC, LVS, extraction, one row and the planted layout fault), and `signoff/retlag.toml` judges every row of the specification with both sections extracted. `make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section` and `make sensor`; their results stand in the design review findings, section 4 (One-off runs). The whole sign-off takes about {runtime} on 8 cores.
 
 ## 5 Layout of the repository
 
@@ -80,9 +83,10 @@ Each block is one hand-written SPICE subcircuit, and the benches are plain ngspi
 
 | Path | Content |
 |---|---|
-| cells/ | bias, freq_dac, ratio_dac, allpass, cmfb, buffer and the top retlag_tap |
+| cells/ | bias, freq_dac, ratio_dac, allpass, cmfb, section (allpass with its cmfb, the drawn cell), buffer and the top retlag_tap |
+| layout/ | the klayout.db script of the section, the kit-rule scripts and the script of the layout PNG |
 | retlag/ | the trim procedure (`trim.py`) and the benches' measurements (`measure.py`) |
-| bench/ | the benches: `tapbench.py` and `tapsim.py` (trimmed benches), the decks offset, cmfb, startup, headroom and section |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| tests/ | pytest cases of the trim procedure and the measurements |
-| doc/ | the design review table and the notes on design failures |
+| bench/ | `tapbench.py` and `tapsim.py` (trimmed benches) and the decks offset, cmfb, startup, headroom, sensor, section and section_op |
+| signoff/ | the two configurations, the copy of the locked limits and the pending list |
+| tests/ | pytest cases of the trim procedure, the measurements and the kit-rule scripts; drawn rule cases in tests/cases, the planted layout fault in tests/faults |
+| doc/ | the design review table, the notes on design failures and the layout PNG |
