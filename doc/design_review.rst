@@ -2,10 +2,10 @@
 Retlag design review findings
 =============================
 
-1 Findings
-==========
+1 Findings of the first plan
+============================
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and each finding was worked as a concrete case by arithmetic. The table keeps every finding, the fix taken, the run that covers it and whether that run passed. Figures name their run: the whole signoff run is ``signoff run signoff/retlag.toml`` on the schematic netlist, and the one-off runs are make targets.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and each finding was worked as a concrete case by arithmetic. The table keeps every finding, the fix taken, the run that covers it and its result on the revised design. Figures name their run. The whole run is ``signoff run signoff/retlag.toml`` with both sections drawn and extracted (capacitance only), at the commit that last changed this table; the one-off runs are make targets and are listed in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -20,111 +20,412 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR1
      - The sensor's 1/gm_x in series with the multiplied capacitor lowers the flat gain and f90 against the tau = 0 formula.
      - high
-     - Section equation with tau = Cgs2/gm_x; RCODE centred on the trimmed section at tt. The sensor pole reaches 26.4 MHz, short of the 50 MHz target.
-     - ac bench prints the trimmed RCODE and the flat tap gain; ``make section`` prints gm_x, Cgs2 and the sensor pole. The run with the Mx bias at 1x and 2x was not made, because the loop sets the Mx current. The model bench is not built.
-     - open: RCODE 11 and -10.0 dB flat gain at tt; sensor pole 26.4 MHz
+     - Mx at a fixed 100 uA (10 units), W 100 um, L 0.5 um; the sensor pole is taken with gm_x + gmb_x, because the well is an AC ground.
+     - ac bench prints the trimmed codes and the flat tap gain; ``make sensor`` prints the sensor pole at every crossing; ``make section``. The model bench is not built.
+     - sensor pole 37 to 68 MHz at every crossing; flat tap gain -12.1 dB (0.50 a section) at tt (see R2, DR2)
    * - DR2
-     - Noise of the K-multiplied sensor bias, the output sinks at low headroom and section 2 referred through section 1 exceed 200 uVrms.
+     - Noise of the K-multiplied sensor bias, the output sinks and section 2 referred through section 1 exceed 200 uVrms.
      - high
-     - K = 1, a removal sink ahead of the diode, VCM from a replica of the sinks. Not enough at this flat gain.
-     - noise bench at tt and at ss, 85 C, 1.08 V, with the flat gain beside it. The per-device breakdown was dropped from the bench, because the per-device totals that ngspice reports for the PSP devices did not add up to its total.
-     - failed: 222.0 uVrms at -10.0 dB (tt); 305.3 uVrms at -14.4 dB (ss, 85 C)
+     - K = 1, removal sink ahead of the diode, sinks at L = 4 um. Not enough at a flat section gain of 0.5.
+     - noise bench at tt and at ss, 85 C, 1.08 V, with each section's gain and the share of each group summed from the generators.
+     - failed: 296.5 uVrms at tt, 341.4 uVrms at ss, 85 C; note flat-gain
    * - DR3
      - A loop referenced to VCM moves section 1 alone when the input common mode is 30 mV off.
      - high
-     - Each loop holds its output common mode equal to its input common mode.
-     - ac bench with the input at VCM - 30 mV and + 30 mV, codes held, both sections printed; project row common_mode_f90 at the drift conditions.
-     - failed: both sections now move together, but by 4.3 % at tt, 27 C and 103.3 % at ss, 85 C, 1.08 V
+     - Each loop holds its output common mode to its input common mode on 400 kOhm rppd sense pairs.
+     - ac bench with the input at VCM - 30 mV and + 30 mV, codes held; project rows common_mode_f90 and common_mode_flatness.
+     - common_mode_f90 passed (worst 5.83 % at sf, 85 C, 1.32 V); common_mode_flatness failed (1.06 dB at ss, 85 C, 1.08 V)
    * - DR4
      - The trim target lies on the 180-degree cut, so a bisection on the wrapped phase walks to a rail.
      - high
      - The procedure reads the phase of -H.
      - pytest cases with the wrap between codes 14 and 15 and between 13 and 14; the ac bench trims at every corner.
-     - passed: pytest; no wrap fault at any corner of the whole run
+     - passed: pytest; every corner trims inside the range (FCODE 7 at ff to 25 at ss)
    * - DR5
      - THD at the cold corners with gm1 trimmed low.
      - high
-     - Vov1 near 0.2 V at 27 C; the rppd degeneration fallback is not built.
-     - thd bench at every corner; ``make thd-cold`` at tt, -20 C.
-     - failed at corners: -40.9 dBc at tt, -34.5 dBc at sf, and -35.4 dBc at tt, -20 C (one-off runs below)
+     - M1 at an overdrive near 0.17 V on a long tail; a degenerated pair was tried and dropped (note degenerated-pair).
+     - thd bench at every corner.
+     - failed at the cold skewed corners: -39.4 dBc at sf and -39.7 dBc at ss, both -20 C, 1.08 V; -43.9 dBc at tt, -48.3 dBc at ff
    * - DR6
      - Hot, the output-node devices lose their margin at ss, 85 C, 1.08 V.
      - medium
-     - VCM from a replica of the output sinks (0.200 to 0.308 V over the corners, startup bench in the whole run).
-     - headroom bench at every corner at -20 and 85 C, at FCODE 16 and 31, as a project row of 50 mV.
-     - passed: smallest margin 64.0 mV at sf, 85 C; 85.7 mV at ss, 85 C; 73.8 mV at tt, -20 C
+     - VCM from a replica of the output sinks at a higher density than the sinks.
+     - headroom bench over every current source, mirror and pair, at every corner, -20 and 85 C, FCODE 0 and 31, input at VCM - 30 mV and + 30 mV (project row).
+     - failed: the loop's well driver and mirror leave saturation where the well runs out of range (-269 mV at fs, -20 C), and hot at 1.08 V, FCODE 31 and VCM + 30 mV the M1 tail keeps -76 mV (fs) and -65 mV (ss); the output sinks keep 50 mV at every corner
    * - DR7
      - Output-node balance: currents that must be negative at some codes, and a matching rule that cannot hold.
      - high
-     - Removal sink so the mirror carries about 8 uA; removal and injection share one reference; every output-node current positive.
-     - headroom bench at three code pairs; offset and trim_yield rows.
-     - offset passed (1.84 mV sigma at ss); trim_yield failed (0.075 at ss)
+     - Removal sink of 80 uA against Mx's 100 uA from one reference; NMOS references at two units to halve their mismatch.
+     - offset and trim_yield rows; ``make sensor`` prints every output-node current.
+     - offset passed (1.61 mV sigma at ss, 40 samples); trim_yield failed (0.80 at ss): one section lands 2.0 to 2.5 % off while the other is trimmed
    * - DR8
      - The tap phase at typical has no margin once the buffer lag is added.
      - high
-     - Target of 180 degrees plus half the buffer lag, 1.3 degrees from the ac bench at tt with the buffer at 150 uA a side.
-     - tap bench at tt; ``make neighbours`` at the trimmed FCODE and one code either side.
-     - passed: 0.39 deg at tt; FCODE 13 and 15 give 1.33 and 0.52 deg (one-off runs below)
+     - Target of 180 degrees plus half the buffer lag, 1.9 degrees from the ac bench at tt with the buffer at 75 uA a side.
+     - tap bench at every corner.
+     - passed: 1.37 deg at tt, 5.14 deg at sf (whole run)
    * - DR9
      - Trim steps coarser than stated at the ends of both DACs.
      - medium
-     - FCODE offset of 28 units and RCODE offset of 56 units.
-     - pytest cases with best codes 0, 1 and 2 of each DAC; ac bench at ff; the section deck run by hand at FCODE 0 and 1 (RCODE 8, 27 C, 1.2 V) at ff, tt and ss.
-     - pytest passed; the largest f90 step, at FCODE 0 to 1, is 1.23 % at ff, 1.05 % at tt and 0.69 % at ss; RCODE moves the tap gain ratio by 0.30 dB a code at tt; ac at ff and sf ends at RCODE 15, flatness failed there
+     - FCODE offset of 28 units and RCODE offset of 56 units, unchanged.
+     - pytest cases with best codes 0, 1 and 2 of each DAC; ac bench at every corner.
+     - pytest passed; RCODE ends at 4 (ss) to 12 (ff), FCODE at 7 (ff) to 25 (ss)
    * - DR10
      - M2 sized for 300 uS and 3 pF needs L past the model's limit and leaves gmb2 out.
      - medium
-     - gm2 from gm2 + gmb2 = 2 pi f90 Cb with gmb2 from the operating point; M2 at L = 3 um beside a 10 um gate capacitor.
+     - M2 at W 16 um, L 3 um and 36 uA beside a W 48 um, L 10 um gate capacitor.
      - ``make section`` at tt.
-     - passed: gm2 344 uS, gmb2 39 uS, 7.13 pF, f90 4.96 MHz untrimmed at mid-code
+     - passed: gm2 330 uS, gmb2 37 uS, 5.38 pF from G to the output, f90 5.41 MHz untrimmed at FCODE 16, RCODE 8 (schematic)
 
-2 One-off runs
-==============
+2 Findings on the first build
+=============================
 
-The one-off runs were made once on the schematic, with the buffer at 150 uA a side, at the commit that last changed this table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Target
-     - Conditions
-     - Result
-   * - ``make section``
-     - tt, FCODE 16, RCODE 8
-     - gm1 594 uS, gm2 344 uS, gmb2 39 uS, gm_x 1.18 mS, 7.13 pF from G to the output, I01 82.5 uA, I02 37.8 uA, Ix 74.5 uA, diode 8.4 uA, sensor pole 26.4 MHz, f90 4.96 MHz
-   * - ``make neighbours``
-     - tt, trimmed codes and FCODE one code either side
-     - FCODE 14, RCODE 11; whole-tap phase error 1.33 deg at FCODE 13, 0.39 deg at FCODE 14 and 0.52 deg at FCODE 15
-   * - ``make thd-cold``
-     - tt, -20 C, 1.2 V
-     - trimmed to FCODE 14, RCODE 11 at 27 C; -35.4 dBc at -20 C, against -40.9 dBc at 27 C
-
-3 Second review
-===============
-
-A second reading of the plan raised four more cases. Each was run on the shortest bench that shows it.
+The first build was read as a review reads it, and the plan was revised (revision 2). The revised design answers each case as below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 30 30
+   :widths: 6 30 30 24 10
 
    * - Id
-     - Case
-     - Run
+     - Failing case
+     - Fix
+     - Covering run
      - Result
+   * - B1
+     - The loop set the level shift by moving the sensor current, which swung 22 to 290 uA and starved the multiplier diode hot.
+     - Mx at a fixed 100 uA that nothing moves; the loop drives the shared n-well of the two Mx devices (note well-actuator-range, three recorded attempts).
+     - ``make sensor`` at every crossing; f90_drift and the common-mode rows.
+     - Mx current moves 1.6 % over the well's whole range at tt; f90_drift passed (worst 4.31 % at sf, 85 C, 1.32 V); the well runs out of range at fs, -20 C and at sf and ff, 85 C (open)
+   * - B2
+     - Flat section gain 0.57 from g_o, the sensor's 1/gm_x and K_eff of 0.75.
+     - 400 kOhm sense rppd, sinks at L = 4 um, a 20 uA multiplier diode.
+     - ``make sensor``; noise bench prints each section's gain.
+     - open: g_o 12 to 15 % of gm2 + gmb2, K_eff 0.76 to 0.82, flat section gain 0.44 to 0.56 (sensor bench, schematic) and -6.0 dB a section at tt (noise bench, extracted). The shared well costs the follower 17 % (note flat-gain).
+   * - B3
+     - Noise 222 uVrms; the per-device totals of ngspice are wrong for PSP.
+     - Noise shares summed from the generator vectors; steering devices removed from the signal nodes.
+     - noise bench at tt and ss, 85 C.
+     - open: 296.5 uVrms at tt; section 2 gives 68 % of the power, section 1 17 %, the buffer 15 %
+   * - B4
+     - Saturation was judged at the output node alone.
+     - Headroom bench over every current source, mirror and pair of the signal path, sensor, loop, buffer and bias.
+     - headroom row at every corner, -20 and 85 C, FCODE 0 and 31, input at VCM -30 and +30 mV.
+     - failed: the loop's well driver and mirror leave saturation where the well runs out of range (-269 mV at fs, -20 C), and hot at 1.08 V, FCODE 31 and VCM + 30 mV the M1 tail keeps -76 mV (fs) and -65 mV (ss); the output sinks keep 50 mV at every corner
+   * - B5
+     - A margin figure was printed for a loop with 1.7 dB of gain, and the wire loads were left out.
+     - The cmfb bench carries the estimated wire loads and gives no margin where the gain never crosses 0 dB; a project row holds the DC gain at 30 dB.
+     - cmfb bench at every corner, FCODE 0 and 31.
+     - open: 32 to 36 dB and 56 to 71 degrees at tt, ss and sf; at ff and fs one code gives 4 to 6 dB of DC gain with a margin figure of 107 to 127 degrees, so cmfb_phase_margin passes and the project row cmfb_dc_gain fails
+   * - B6
+     - The trim could take 21 measurements and returned end codes as success.
+     - The revisit may use only the measurements left; a code at either end with its target unmet raises TrimError, and the ac bench counts such a part as a miss.
+     - pytest (bound with 20 and 21 needed, a moving optimum, each end in both directions); ac bench prints trim_failed.
+     - passed: pytest; no corner binned in the whole run
+   * - B7
+     - The start-up check passed on a dead bias.
+     - Reference current within 25 % and VCM within 50 mV of the operating point held on by .nodeset, which must carry 2 uA (note startup-window).
+     - startup bench at every corner, fast and slow ramps.
+     - passed: started at every corner from both ramps; reference current 6.5 uA (ss) to 15.8 uA (ff), VCM 0.216 to 0.331 V
+   * - B8
+     - Power rose to 2.9 and 4.7 mW hot as the steering current grew.
+     - No steering current; buffer at 75 uA a side; project row of twice the typical figure at every corner.
+     - power bench at every corner.
+     - passed: 1.32 mW at tt, 2.00 mW at ff, 0.88 mW at ss
+   * - B9
+     - The M1 tail left saturation hot and moved f90 by up to 22 %.
+     - One tail at L = 4 um and low Vdsat, M1 at an overdrive near 0.17 V.
+     - headroom bench (the tail is in the row); f90_drift.
+     - open: f90_drift passed (worst 4.31 % at sf, 85 C, 1.32 V), but hot at 1.08 V, FCODE 31 and VCM + 30 mV the tail keeps -76 mV at fs and -65 mV at ss (headroom run)
+   * - B10
+     - The 1 um tail let I01 rise 5 % over supply.
+     - Tail at L = 4 um.
+     - ac bench at -20 C, 1.08 and 1.32 V.
+     - f90 moves 0.5 to 1.2 % between 1.08 and 1.32 V at -20 C (ac bench, every corner)
    * - R1
-     - Flatness with codes held needs gm1/gm2 to track within 1.6 percent from -20 to 85 C; one beta multiplier stabilises one device type.
-     - ac bench at tt, -20 and 85 C, codes held.
-     - holds and is open: 3.81 and 4.99 dB of ripple at tt, -20 C (1.08 and 1.32 V) and 4.22 dB at 85 C, 1.08 V; most of it comes from the loop range (note: common-mode loop runs out of range over temperature and process). The PMOS and NMOS constant-gm cells are not built.
+     - gm1 (PMOS) against gm2 (NMOS) under one NMOS constant-gm bias.
+     - No PMOS reference; both pairs run from the same DAC, which the ac rows test.
+     - ac bench at -20 and 85 C, codes held; flatness row.
+     - open in part: flatness failed at ff (0.41 dB); ripple with codes held reaches 0.59 dB at sf, 85 C, 1.08 V and 0.56 dB at ff, 85 C, 1.08 V (not a row, ac bench)
    * - R2
-     - The noise budget used a flat section gain of 0.72 where its formula gives 0.65.
-     - noise bench with the flat gain.
-     - holds and is open: the tap flat gain is -10.0 dB (0.56 a section) at tt and noise is 222.0 uVrms at tt and 305.3 uVrms at ss, 85 C.
+     - The noise budget assumed a flat section gain of 0.72.
+     - Shares printed at the measured gain.
+     - As B3.
+     - open, as B3
    * - R3
-     - An input 30 mV off VCM takes the M1 tail below its headroom at ss, 85 C, 1.08 V.
-     - ac bench at VCM - 30 mV and + 30 mV at the drift conditions; headroom bench prints the tail margin.
-     - holds and is open: 103.3 % f90 error at ss, 85 C, 1.08 V (project row common_mode_f90). The tail is out of saturation hot even with the input at VCM: its margin is -62 mV at tt, 85 C and -99 to -135 mV at sf, ss and fs, 85 C, 1.08 V (headroom bench, whole run; listed as tail_headroom).
+     - The input 30 mV above VCM took the tail out of saturation hot.
+     - As B9; the input at VCM + 30 mV is in the headroom row.
+     - headroom bench; common-mode rows.
+     - open for the tail hot at 1.08 V (as B9); common_mode_f90 passed (worst 5.83 % at sf, 85 C, 1.32 V); common_mode_flatness failed (1.06 dB at ss, 85 C, 1.08 V)
    * - R4
-     - Section 1 drives two sense pairs and section 2 one, so section 1 sits high.
+     - Section 1 drives two sense pairs and section 2 one.
+     - The buffer carries a copy of the 400 kOhm sense pair and of the M1 gate.
      - ac bench prints both sections' f90.
-     - fixed in part: the buffer carries a copy of the sense pair and a gate load, and the sections still sit 0.68 % apart at tt, 5.04 and 5.01 MHz (listed as section_balance).
+     - passed: the sections lie 0.01 to 1.2 % apart over every corner and condition of the whole run
+
+3 Findings on the revised plan
+==============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 24 10
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covering run
+     - Result
+   * - V1
+     - A flipped voltage follower has no headroom window over supply.
+     - Not used; Mx is a plain follower with a PMOS bias.
+     - headroom bench (xmgp and xmxp are in the row).
+     - passed for both devices at every corner of the headroom run
+   * - V2
+     - G has too little room to VDD at ss, 85 C, 1.08 V with a strong-inversion Mx.
+     - Mx stays near weak inversion; G sits at the output plus Vgs2.
+     - headroom bench at VCM + 30 mV, hot.
+     - passed for xmgp and xmxp
+   * - V3
+     - No sensor pole and local margin pair fits a flipped follower.
+     - No local loop at G.
+     - ``make sensor``.
+     - sensor pole 37 to 68 MHz; flat gain open (B2)
+   * - V4
+     - Moving a strong-inversion Mx's current cannot cover the level span.
+     - The level moves by the Mx well, which moves no current; Mx moves 1.6 % at most across the well's range.
+     - ``make sensor`` prints the well setting and its margin to each end.
+     - open: the well needs -0.52 V (fs, -20 C) to +0.29 V (sf, 85 C, 1.32 V) against the Mx source, and reaches its lower end at fs and ss, -20 C (bottom margin -234 mV) and loses gain near its top at sf and ff, 85 C
+   * - V5
+     - Sensing mirrors at unequal drain voltages.
+     - Diode and copy at L = 2 um and 20 uA; no injection or removal pair at G.
+     - ``make sensor`` prints K_eff.
+     - open: K_eff 0.76 to 0.82 (note sensor-diode-current)
+   * - V6
+     - A one-way resistor actuator needs the other sign at fs cold.
+     - No resistor actuator; the well moves both ways.
+     - ``make sensor`` at fs, -20 C, 1.32 V, FCODE 0.
+     - no sign to keep; the well needs -0.52 V there, forward, and its driver reaches that only at FCODE 31
+   * - V7
+     - The actuator's noise at the plan's sizing exceeds its 60 uVrms.
+     - The well is a common-mode node, so its driver adds no differential noise.
+     - noise bench shares.
+     - no differential noise from the actuator; the loop's devices fall in each section's share, because the extracted sections are grouped by section
+   * - V8
+     - Power with the actuator exceeds 1.6 mW.
+     - Buffer at 75 uA a side, no actuator current.
+     - power bench.
+     - passed: 1.32 mW at tt, 2.00 mW at ff, 0.88 mW at ss
+   * - V9
+     - Section 2's actuator sink loads section 1.
+     - No actuator sink exists.
+     - ac bench, both sections' f90 at 1.08 and 1.32 V.
+     - passed, as R4
+   * - V10
+     - At VCM - 30 mV the sinks keep 20 mV; the tail is 215 mV short at fs, 85 C.
+     - VCM from a replica above the sinks' density; tail at L = 4 um and low Vdsat.
+     - headroom bench at VCM - 30 mV and + 30 mV.
+     - the sinks keep 50 mV at every corner of the headroom run; the tail is open hot at 1.08 V (B9) and the loop's devices are open (V4)
+
+4 One-off runs
+==============
+
+The one-off runs were made once on the schematic (``--schematic``), at the commit that last changed this table.
+
+``make section`` at tt, FCODE 16, RCODE 8: gm1 482 uS, gm2 330 uS, gmb2 37 uS, gm_x 1.48 mS, 5.38 pF from G to the output, I01 44.5 uA, I02 35.3 uA, Mx 103.8 uA, diode 18.6 uA, f90 5.41 MHz.
+
+``make sensor`` runs the sensor bench of section 1 at every crossing of the specification's ranges: five processes, -20 and 85 C, 1.08 and 1.32 V, each at FCODE 0 and 31 (RCODE 8). The table gives the range over the two codes. The well setting is the well less the Mx source, and its margins are to VDD and to the saturation voltage of the well driver. The common-mode error is the section output against VCM. The ``make neighbours`` and ``make thd-cold`` runs of the first build were not repeated on the revised section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Well setting (mV)
+     - Top, bottom margin (mV)
+     - CM error (mV)
+     - Sensor pole (MHz)
+     - K_eff
+     - g_o / (gm2 + gmb2)
+     - Flat gain
+     - Diode (uA)
+   * - tt, -20 C, 1.08 V
+     - -368 to -310
+     - 753, 49
+     - -1.3 to 0.3
+     - 40 to 59
+     - 0.77 to 0.78
+     - 0.13 to 0.13
+     - 0.50 to 0.50
+     - 9.1 to 18.4
+   * - tt, -20 C, 1.32 V
+     - -375 to -316
+     - 994, 30
+     - -0.9 to 0.7
+     - 41 to 60
+     - 0.77 to 0.78
+     - 0.13 to 0.13
+     - 0.49 to 0.50
+     - 9.6 to 19.6
+   * - tt, 85 C, 1.08 V
+     - -6 to 70
+     - 204, 552
+     - -20.6 to -3.3
+     - 43 to 62
+     - 0.78 to 0.81
+     - 0.14 to 0.14
+     - 0.49 to 0.51
+     - 15.3 to 28.8
+   * - tt, 85 C, 1.32 V
+     - -4 to 113
+     - 384, 537
+     - -11.5 to -2.1
+     - 44 to 63
+     - 0.79 to 0.81
+     - 0.13 to 0.14
+     - 0.51 to 0.54
+     - 16.5 to 32.9
+   * - ss, -20 C, 1.08 V
+     - -431 to -379
+     - 804, 5
+     - -0.9 to 0.5
+     - 37 to 55
+     - 0.76 to 0.77
+     - 0.13 to 0.14
+     - 0.55 to 0.56
+     - 7.6 to 15.3
+   * - ss, -20 C, 1.32 V
+     - -439 to -385
+     - 1046, -14
+     - -0.5 to 0.9
+     - 38 to 56
+     - 0.76 to 0.77
+     - 0.13 to 0.13
+     - 0.55 to 0.56
+     - 8.0 to 16.4
+   * - ss, 85 C, 1.08 V
+     - -93 to 32
+     - 222, 472
+     - -10.7 to -2.2
+     - 40 to 58
+     - 0.78 to 0.80
+     - 0.14 to 0.14
+     - 0.49 to 0.54
+     - 12.9 to 24.0
+   * - ss, 85 C, 1.32 V
+     - -95 to 39
+     - 445, 454
+     - -5.9 to -1.5
+     - 41 to 60
+     - 0.79 to 0.81
+     - 0.14 to 0.14
+     - 0.54 to 0.56
+     - 14.0 to 28.0
+   * - ff, -20 C, 1.08 V
+     - -286 to -223
+     - 681, 113
+     - -1.9 to 0.1
+     - 43 to 63
+     - 0.77 to 0.79
+     - 0.13 to 0.13
+     - 0.45 to 0.45
+     - 11.0 to 22.1
+   * - ff, -20 C, 1.32 V
+     - -293 to -228
+     - 921, 95
+     - -1.4 to 0.5
+     - 44 to 64
+     - 0.78 to 0.79
+     - 0.12 to 0.13
+     - 0.45 to 0.45
+     - 11.7 to 23.6
+   * - ff, 85 C, 1.08 V
+     - 86 to 95
+     - 203, 638
+     - -36.7 to -7.5
+     - 46 to 67
+     - 0.78 to 0.81
+     - 0.13 to 0.15
+     - 0.49 to 0.49
+     - 18.3 to 34.8
+   * - ff, 85 C, 1.32 V
+     - 106 to 170
+     - 344, 646
+     - -23.4 to -3.6
+     - 47 to 68
+     - 0.79 to 0.82
+     - 0.13 to 0.14
+     - 0.49 to 0.53
+     - 19.7 to 39.1
+   * - sf, -20 C, 1.08 V
+     - -173 to -108
+     - 535, 275
+     - -2.0 to -0.2
+     - 39 to 58
+     - 0.76 to 0.77
+     - 0.13 to 0.14
+     - 0.52 to 0.52
+     - 8.9 to 17.9
+   * - sf, -20 C, 1.32 V
+     - -180 to -113
+     - 775, 256
+     - -1.5 to 0.3
+     - 40 to 59
+     - 0.76 to 0.78
+     - 0.13 to 0.13
+     - 0.51 to 0.52
+     - 9.4 to 19.2
+   * - sf, 85 C, 1.08 V
+     - 185 to 192
+     - 92, 790
+     - -36.3 to -7.6
+     - 43 to 62
+     - 0.77 to 0.80
+     - 0.14 to 0.15
+     - 0.53 to 0.54
+     - 15.0 to 28.8
+   * - sf, 85 C, 1.32 V
+     - 217 to 291
+     - 199, 800
+     - -21.0 to -3.4
+     - 43 to 63
+     - 0.79 to 0.81
+     - 0.14 to 0.14
+     - 0.53 to 0.56
+     - 16.3 to 32.6
+   * - fs, -20 C, 1.08 V
+     - -521 to -483
+     - 941, -203
+     - -0.7 to 3.0
+     - 41 to 60
+     - 0.77 to 0.79
+     - 0.13 to 0.13
+     - 0.48 to 0.49
+     - 9.3 to 18.8
+   * - fs, -20 C, 1.32 V
+     - -524 to -488
+     - 1183, -234
+     - -0.3 to 4.3
+     - 42 to 61
+     - 0.77 to 0.79
+     - 0.12 to 0.13
+     - 0.48 to 0.48
+     - 9.8 to 20.0
+   * - fs, 85 C, 1.08 V
+     - -194 to -72
+     - 351, 326
+     - -13.2 to -2.1
+     - 43 to 62
+     - 0.79 to 0.81
+     - 0.13 to 0.14
+     - 0.44 to 0.50
+     - 15.5 to 29.1
+   * - fs, 85 C, 1.32 V
+     - -197 to -75
+     - 586, 308
+     - -7.4 to -1.3
+     - 44 to 64
+     - 0.80 to 0.82
+     - 0.13 to 0.14
+     - 0.50 to 0.53
+     - 16.7 to 33.3
+
+Every crossing misses one or more of the targets of the architecture's table for one section: K_eff is 0.76 to 0.82 against 1 within 2 %, g_o is 12 to 15 % of gm2 + gmb2 against 10 %, the flat gain is 0.44 to 0.56 against 0.65, and the diode current moves from 7.6 to 39 uA, more than 20 % from its tt value, with FCODE and temperature. The sensor pole meets its 24 MHz at every crossing. The well runs below its driver's range at fs and ss, -20 C (negative bottom margin) and the loop loses gain near the top of its range at sf and ff, 85 C, 1.08 V, where the output common mode misses by up to 37 mV.

@@ -33,36 +33,46 @@ The macro has the following ports. Codes are static CMOS levels from the channel
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | INP, INN | input | differential signal, common mode at VCM within 30 mV, 100 mVpp differential nominal |
 | OUTP, OUTN | output | buffered output, common mode one follower Vgs above section 2 (the architecture's target is near 0.8 V), each side loaded by 1 pF |
-| VCM | output | common-mode reference for the preceding stage, 0.245 V at tt and 27 C (startup bench, whole run), no DC load |
+| VCM | output | common-mode reference for the preceding stage, 0.264 V at tt and 27 C (startup bench, whole run), no DC load |
 | FCODE4 to FCODE0 | input | FCODE[4:0], frequency trim, scales every section current |
 | RCODE3 to RCODE0 | input | RCODE[3:0], ratio trim, scales I01 alone |
 
 ## 3 Results
 
-The table gives each row of the specification from the whole `signoff run signoff/retlag.toml` on the schematic netlist (junction areas from the kit's MOS subcircuits, estimated wire loads in the top). The typical figure comes from the tt corner of the bench named; the worst figure is the worst over the corners that the row runs at.
+The table gives each row of the specification from the whole `signoff run signoff/retlag.toml`, with both sections drawn, extracted by Magic (capacitance only) and simulated from that netlist, and the bias, DACs and buffer on their schematics with the kit's junction areas and estimated wire loads. The typical figure comes from the tt corner of the bench named, and the worst figure is the worst over the corners and conditions that the row runs at.
 
 | Row | Limit | tt | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
-| f90_trimmed | at most 2 % | 0.88 % | 1.23 % (fs) | ac | met |
-| f90_drift | at most 6 % | 19.0 % (-20 C, 1.32 V) | 88.0 % (ss, 85 C, 1.08 V) | ac | missed |
-| flatness | at most 0.4 dB | 0.34 dB | 3.61 dB (fs) | ac | missed at corners |
-| thd | at most -40 dBc | -40.9 dBc | -34.5 dBc (sf) | thd | missed at corners |
-| noise_typical | at most 200 uVrms | 222.0 uVrms | | noise | missed |
-| noise_slow_hot | at most 200 uVrms | | 305.3 uVrms (ss, 85 C) | noise | missed |
-| trim_yield | at least 0.95 | | 0.075 (ss, 40 samples) | ac | missed |
-| offset_sigma | at most 4 mV | | 1.84 mV (ss, 40 samples) | offset | met |
-| power | at most 1.6 mW | 1.54 mW | | power | met |
-| function_typical | at most 2.3 deg | 0.39 deg | | tap | met |
-| function_corners | at most 7.1 deg | 0.39 deg | 16.2 deg (fs) | tap | missed at ss and fs |
-| cmfb_phase_margin | at least 55 deg | 66.9 deg | no figure at ss and fs | cmfb | missed |
+| f90_trimmed | at most 2 % | 1.09 % | 1.52 % (ss) | ac | met |
+| f90_drift | at most 6 % | 3.47 % (85 C, 1.32 V) | 4.31 % (sf, 85 C, 1.32 V) | ac | met |
+| flatness | at most 0.4 dB | 0.04 dB | 0.41 dB (ff) | ac | missed at ff |
+| thd | at most -40 dBc | -43.9 dBc | -39.4 dBc (sf) | thd | missed at sf and ss |
+| noise_typical | at most 200 uVrms | 296.5 uVrms | | noise | missed |
+| noise_slow_hot | at most 200 uVrms | | 341.4 uVrms (ss, 85 C) | noise | missed |
+| trim_yield | at least 0.95 | | 0.80 (ss, 40 samples) | ac | missed |
+| offset_sigma | at most 4 mV | | 1.61 mV (ss, 40 samples) | offset | met |
+| power | at most 1.6 mW | 1.32 mW | | power | met |
+| function_typical | at most 2.3 deg | 1.37 deg | | tap | met |
+| function_corners | at most 7.1 deg | 1.37 deg | 5.14 deg (sf) | tap | met |
+| cmfb_phase_margin | at least 55 deg | 60.6 deg | 56.3 deg (ss) | cmfb | met |
 | bias_startup | flag 1 | 1 | 1 at every corner | startup | met |
 | model_f90 | at most 3 % | | | model | not built |
-| thd_stretch | at most -46 dBc | -40.9 dBc | -34.5 dBc (sf) | thd | stretch, missed |
-| noise stretch rows | at most 120 uVrms | 222.0 uVrms | 305.3 uVrms (ss, 85 C) | noise | stretch, missed |
+| thd_stretch | at most -46 dBc | -43.9 dBc | -39.4 dBc (sf) | thd | stretch, missed |
+| noise stretch rows | at most 120 uVrms | 296.5 uVrms | 341.4 uVrms (ss, 85 C) | noise | stretch, missed |
 
-The project adds three rows of its own. The headroom row (Vds - Vdsat of the output-node devices at least 50 mV) is met at every corner, cold and hot: its smallest figure is 64.0 mV at sf, 85 C. The same bench prints the margin of the M1 tail, which is not a row: it falls to -62 mV at tt, 85 C and to -135 mV at fs, 85 C, 1.08 V, so the tail leaves saturation hot (listed as tail_headroom). The two common-mode rows, with the input 30 mV off VCM and codes held, are missed: 103.3 % of f90 error at ss, 85 C, 1.08 V and 6.99 dB of flatness at tt, -20 C, 1.32 V.
+The project adds five rows of its own, which the same run judges. They are listed below.
 
-At tt the trim procedure settles on FCODE 14 and RCODE 11 after 14 measurements. The tap's flat gain is -10.0 dB and the buffer lags 1.30 degrees at 5 MHz (ac bench, tt, schematic). The two sections then sit at 5.04 and 5.01 MHz.
+| Row | Limit | tt | Worst (where) | Bench | Status |
+|---|---|---|---|---|---|
+| headroom, every current source, mirror and pair | at least 50 mV | -116 mV (85 C) | -269 mV (fs, -20 C) | headroom | missed in the common-mode loop, and hot at 1.08 V in the M1 tail and buffer |
+| cmfb_dc_gain | at least 30 dB | 32.4 dB | 4.2 dB (fs) | cmfb | missed at ff and fs |
+| power_corners | at most 2.64 mW | 1.32 mW | 2.00 mW (ff) | power | met |
+| common_mode_f90 | at most 6 % | 5.14 % (85 C, 1.32 V) | 5.83 % (sf, 85 C, 1.32 V) | ac | met |
+| common_mode_flatness | at most 0.4 dB | 0.70 dB (-20 C, 1.08 V) | 1.06 dB (ss, 85 C, 1.08 V) | ac | missed |
+
+At tt the trim procedure settles on FCODE 15 and RCODE 8 after 12 measurements. The corners trim from FCODE 7 (ff) to 25 (ss) and RCODE 4 (ss) to 12 (ff). The tap's flat gain is -12.1 dB, the buffer lags 1.91 degrees at 5 MHz, and the two sections sit at 5.050 and 5.054 MHz (ac bench, tt). VCM is 0.264 V at tt and 27 C (startup bench).
+
+The common-mode loop moves the shared n-well of the two Mx followers. Its range does not cover every corner: the well needs about -0.52 V against the Mx source at fs, -20 C and +0.29 V at sf, 85 C, 1.32 V (sensor bench, schematic), and the loop loses its gain at those ends. The same well costs each follower about 17 % of its gain, which keeps each section near a flat gain of 0.5 and the noise over its limit. The notes under doc/notes give the attempts and their figures.
 
 ## 4 Setting up and running
 
@@ -75,7 +85,7 @@ make tap      # draws the section, trims and characterises the tap at typical
 make check    # pytest, the kit-rule scripts on the drawn section, then signoff run on each configuration
 ```
 
-`make layout` writes `build/layout/section.gds`, and `make rules` measures LU.b and the wide-metal spacing on it with `layout/kitrules.py`. `signoff/section.toml` checks the drawn section alone (DRC, LVS, extraction, one row and the planted layout fault), and `signoff/retlag.toml` judges every row of the specification with both sections extracted. `make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section` and `make sensor`; their results stand in the design review findings, section 4 (One-off runs). The whole sign-off takes about {runtime} on 8 cores.
+`make layout` writes `build/layout/section.gds`, and `make rules` measures LU.b and the wide-metal spacing on it with `layout/kitrules.py`. `signoff/section.toml` checks the drawn section alone (DRC, LVS, extraction, one row and the planted layout fault), and `signoff/retlag.toml` judges every row of the specification with both sections extracted. `make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section` and `make sensor`; their results stand in the design review findings, section 4 (One-off runs). The whole sign-off of the tap took 42 minutes on 8 cores, longer than the 30 minutes that CI aims at, because each section is simulated from its extracted netlist of about 400 devices.
 
 ## 5 Layout of the repository
 

@@ -9,3 +9,5 @@ Partial fix: the fixed Mx bias was cut from 40 to 20 uA and the steering devices
 Where the range goes (section bench at tt, FCODE 16, RCODE 8, schematic): the loop sets the Mx current to 24 uA at -20 C, 73 to 78 uA at 27 C and 238 to 256 uA at 85 C. Under the constant-gm bias I02 rises from 27 to 58 uA over the same span, so the overdrive of M2 grows while Mx, in moderate inversion, needs an exponential rise in current to follow. The sensor pole moves with it, from 14 MHz cold to 50 MHz hot, and the section f90 moves from 5.69 to 4.97 MHz at 1.32 V although gm2 + gmb2 rises. At -20 C the loop sits on its 20 uA floor. An operating-point run of one M2 and one Mx at fixed currents gives the same picture at every corner: the current that Mx needs roughly doubles from -20 to 85 C at any width from 10 to 100 um, so a narrower Mx does not take the spread out; it only scales every current and gm_x down together.
 
 Attempt kept out: the fixed Mx bias cut from 20 to 10 uA, to lower the cold floor. The removal sink at the Mx drain stays at 10 uA, so the multiplier diode fell to 0.2 to 1 uA, I02 fell to 21 to 31 uA and the untrimmed f90 rose to 6.0 to 7.0 MHz; the loop at ss and fs, FCODE 0, still had 38 dB of loss (cmfb bench). The fixed bias, the removal sink and the output sinks would have to move together; the change was reverted.
+
+The steering loop was replaced in the revised section: Mx runs at a fixed current and the loop drives its well (note on the well actuator range).
