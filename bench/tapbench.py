@@ -120,7 +120,7 @@ def thd():
 
 BLOCKS = {"xsec1": "section1", "xsec2": "section2", "xbuf": "buffer"}
 
-# Device groups by instance name, longest prefix first
+# Device groups by instance name; the first prefix that matches wins
 DEVICE_GROUPS = [
     ("xap.xm1", "m1_pair"), ("xap.xmt", "tail"), ("xap.xm2", "m2_pair"),
     ("xap.xmc", "capacitor"), ("xap.xmx", "mx"), ("xap.xmg", "mx_bias"),
