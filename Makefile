@@ -40,7 +40,7 @@ signoff: layout
 	done
 
 # One-off runs of the design review, results kept in doc/design_review.rst
-section: layout
+section:
 	$(SIGNOFF) sim signoff/retlag.toml section --corner tt --schematic
 
 sensor:

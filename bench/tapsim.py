@@ -93,11 +93,7 @@ def fixture(run, fcode, rcode, vdd=None, temp=None, supply=None, codes=None, sti
         f"xloadp outp 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}",
         f"xloadn outn 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}",
         "",
-        "",
-        "* 1 TOhm from every node to ground: the extracted rppd serpentines leave the",
-        "* operating point singular without it, and each analysis then falls back to",
-        "* gmin stepping at twenty times the run time.",
-        ".option method=gear reltol=1e-4 rshunt=1e12",
+        ".option method=gear reltol=1e-4",
     ]
     return "\n".join(lines) + "\n"
 
