@@ -23,14 +23,24 @@ RCODE_TOP    = 15
 RCODE_CENTRE = 8
 
 # Buffer lag at 5 MHz, 1.90 degrees in the ac bench at tt (schematic, 75 uA
-# a side). The architecture's budget (Retlag Architecture, section 5.3)
-# assumed 1.4.
+# a side).
 BUFFER_LAG_DEG = 1.9
 
 # The phase of -H is trimmed, so the target sits near 0 degrees. The tap's own
 # phase lies on the 180-degree cut of numpy.angle and flips sign between codes.
-PHASE_TARGET_DEG = -BUFFER_LAG_DEG / 2
-RATIO_TARGET_DB  = 0.0
+# The whole buffer lag is taken off, so that each section's 90-degree frequency,
+# which the specification judges, is centred on 5 MHz. The architecture's
+# target of half the lag (Retlag Architecture, section 5.4) left each section
+# about 0.8 % high, and the trim yield at ss fell to 0.675 of 40 samples on the
+# schematic; with the whole lag it is 0.90 (doc/notes/trim-yield.md).
+PHASE_TARGET_DEG = -BUFFER_LAG_DEG
+
+# The gain ratio of 200 kHz to 10 MHz is trimmed 0.3 dB low at 1.2 V and
+# 27 C. Hot at ff and cold at ss the low-frequency gain rises against the high
+# by 0.7 to 0.8 dB with the codes held, so a flat trim leaves those corners at
+# the flatness limit; one RCODE step moves the ratio by about 0.25 dB
+# (doc/notes/flatness-tilt.md).
+RATIO_TARGET_DB  = -0.3
 
 # The bound holds by construction: _Bench refuses any reading past the limit.
 # The FCODE search takes at most 7 readings and the RCODE search at most 5 new

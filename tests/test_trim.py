@@ -8,8 +8,8 @@ import numpy
 import pytest
 
 from retlag.trim import (BUFFER_LAG_DEG, FCODE_TOP, HIGH_HZ, LOW_HZ, MEASUREMENT_LIMIT,
-                         PHASE_HZ, PHASE_TARGET_DEG, PHASE_TOLERANCE_DEG, RATIO_TOLERANCE_DB,
-                         RCODE_CENTRE, RCODE_TOP, TIE, TrimError, trim)
+                         PHASE_HZ, PHASE_TARGET_DEG, PHASE_TOLERANCE_DEG, RATIO_TARGET_DB,
+                         RATIO_TOLERANCE_DB, RCODE_CENTRE, RCODE_TOP, TIE, TrimError, trim)
 
 
 # ---------------------------------------------------------------------------
@@ -34,7 +34,9 @@ class Tap:
     """Two equal sections, T(s) = (s*Ca - (gm1 - gm2)) / (s*Cb + gm2 + gmb2), and a buffer.
 
     At fcode_ideal and rcode_ideal (fractional codes) the sections are allpass with the
-    f90 that meets the phase target. FCODE scales every current, RCODE scales gm1 alone.
+    f90 that meets the phase target, and the low-frequency reading carries the trim's
+    ratio target as a tilt, so the ratio meets its target there too. FCODE scales
+    every current, RCODE scales gm1 alone.
     """
 
     def __init__(self, fcode_ideal, rcode_ideal, fcode_map=None, rcode_map=None):
@@ -58,7 +60,8 @@ class Tap:
 
     def response(self, frequency, fcode, rcode):
         buffer = BUFFER_GAIN / (1 + 1j * frequency / BUFFER_POLE)
-        return self.section(frequency, fcode, rcode) ** 2 * buffer
+        tilt = 10 ** (RATIO_TARGET_DB / 20) if frequency == LOW_HZ else 1.0
+        return self.section(frequency, fcode, rcode) ** 2 * buffer * tilt
 
     def __call__(self, fcode, rcode):
         self.calls.append((fcode, rcode))
@@ -126,7 +129,7 @@ class CoupledTap:
         return PHASE_TARGET_DEG + slope * (fcode - self.optimum(rcode))
 
     def ratio_db(self, fcode, rcode):
-        return 0.25 * (rcode - self.rcode_ideal) + self.ratio_per_fcode * (fcode - self.centre)
+        return RATIO_TARGET_DB + 0.25 * (rcode - self.rcode_ideal) + self.ratio_per_fcode * (fcode - self.centre)
 
     def __call__(self, fcode, rcode):
         self.calls.append((fcode, rcode))
@@ -170,7 +173,7 @@ def exhaustive(tap):
     if fcode is None:
         return None
     rcode = settled([tap.ratio_db(fcode, code) for code in range(RCODE_TOP + 1)],
-                    0.0, RATIO_TOLERANCE_DB)
+                    RATIO_TARGET_DB, RATIO_TOLERANCE_DB)
     if rcode is None:
         return None
     fcode = settled([tap.phase_deg(code, rcode) for code in range(FCODE_TOP + 1)],
@@ -198,7 +201,7 @@ def test_known_pair():
     assert (result.fcode, result.rcode) == (12, 5)
     assert exhaustive(tap) == (12, 5)
     assert abs(result.phase_error_deg) < 1.0
-    assert abs(result.gain_ratio_db) < 0.15
+    assert abs(result.gain_ratio_db - RATIO_TARGET_DB) < 0.15
     assert result.phase_error_deg == pytest.approx(phase(tap, 12, 5) - PHASE_TARGET_DEG)
     assert result.gain_ratio_db == pytest.approx(ratio(tap, 12, 5))
     check_bookkeeping(result, tap)
@@ -246,7 +249,7 @@ def test_either_side_of_midpoint(fcode_ideal, rcode_ideal, expected):
 ])
 def test_candidates_in_both_orders_and_ties(fcode_centre, rcode_centre, expected):
     tap = TableTap(linear_table(fcode_centre, FCODE_TOP + 1, 1.7, PHASE_TARGET_DEG),
-                   linear_table(rcode_centre, RCODE_TOP + 1, 0.25, 0.0))
+                   linear_table(rcode_centre, RCODE_TOP + 1, 0.25, RATIO_TARGET_DB))
     result = trim(tap)
     assert (result.fcode, result.rcode) == expected
     check_bookkeeping(result, tap)
@@ -258,7 +261,7 @@ def test_candidates_in_both_orders_and_ties(fcode_centre, rcode_centre, expected
 
 @pytest.mark.parametrize("wrap_code", [14, 13])
 def test_raw_phase_wrap(wrap_code):
-    tap = Tap(fcode_ideal=wrap_code + 0.15, rcode_ideal=8.0)
+    tap = Tap(fcode_ideal=wrap_code - 0.05, rcode_ideal=8.0)
     result = trim(tap)
 
     # angle(H) jumps from +180 to -180 between wrap_code and the code above
@@ -641,7 +644,7 @@ def flat_top(droop):
 
 def flat_bottom(droop):
     """Ratio rising 0.25 dB per code from RCODE 8, drooping below it."""
-    return [0.25 * (max(code, 8) - 10.2) + droop * max(8 - code, 0)
+    return [RATIO_TARGET_DB + 0.25 * (max(code, 8) - 10.2) + droop * max(8 - code, 0)
             for code in range(RCODE_TOP + 1)]
 
 
