@@ -8,15 +8,15 @@
 * Bias
 * ----------------------------------------------------------------------------
 xmb    IBB   IBB   VDD  VDD  sg13_lv_pmos w=10u  l=2u ng=2    $ 10 uA from the bias
-xmcp   OUTP  IBB   VDD  VDD  sg13_lv_pmos w=75u  l=2u ng=15   $ 7.5 units, 75 uA, the power budget
-xmcn   OUTN  IBB   VDD  VDD  sg13_lv_pmos w=75u  l=2u ng=15   $ 7.5 units, 75 uA
+xmcp   OUTP  IBB   VDD  VDD  sg13_lv_pmos w=120u l=2u ng=24   $ 12 units, 120 uA, for the 5 MHz lag
+xmcn   OUTN  IBB   VDD  VDD  sg13_lv_pmos w=120u l=2u ng=24   $ 12 units, 120 uA
 
 * ----------------------------------------------------------------------------
 * Followers
 * ----------------------------------------------------------------------------
 * Each follower sits in its own n-well tied to its source, so it has no body effect.
-xmfp   VSS   INP   OUTP OUTP sg13_lv_pmos w=60u  l=0.5u ng=12 $ gm near 1.3 mS, pole above 180 MHz
-xmfn   VSS   INN   OUTN OUTN sg13_lv_pmos w=60u  l=0.5u ng=12 $ matched to xmfp
+xmfp   VSS   INP   OUTP OUTP sg13_lv_pmos w=100u l=0.5u ng=20 $ density of the 75 uA cut, lag 1.2 deg at 5 MHz
+xmfn   VSS   INN   OUTN OUTN sg13_lv_pmos w=100u l=0.5u ng=20 $ matched to xmfp
 
 * ----------------------------------------------------------------------------
 * Dummy load

@@ -22,9 +22,9 @@ FCODE_TOP    = 31
 RCODE_TOP    = 15
 RCODE_CENTRE = 8
 
-# Buffer lag at 5 MHz, 1.90 degrees in the ac bench at tt (schematic, 75 uA
-# a side).
-BUFFER_LAG_DEG = 1.9
+# Buffer lag at 5 MHz, 1.21 degrees in the ac bench at tt (extracted
+# sections, buffer at 120 uA a side).
+BUFFER_LAG_DEG = 1.2
 
 # The phase of -H is trimmed, so the target sits near 0 degrees. The tap's own
 # phase lies on the 180-degree cut of numpy.angle and flips sign between codes.
@@ -32,14 +32,17 @@ BUFFER_LAG_DEG = 1.9
 # which the specification judges, is centred on 5 MHz. The architecture's
 # target of half the lag (Retlag Architecture, section 5.4) left each section
 # about 0.8 % high, and the trim yield at ss fell to 0.675 of 40 samples on the
-# schematic; with the whole lag it is 0.90 (doc/notes/trim-yield.md).
+# schematic; with the whole lag it is 0.90 (design note on the trim yield).
+# The tap's own phase at 5 MHz then carries the whole lag, which the
+# function_typical row bounds at 2.3 degrees, so the buffer runs at 120 uA a
+# side to keep its lag near 1.2 degrees.
 PHASE_TARGET_DEG = -BUFFER_LAG_DEG
 
 # The gain ratio of 200 kHz to 10 MHz is trimmed 0.3 dB low at 1.2 V and
 # 27 C. Hot at ff and cold at ss the low-frequency gain rises against the high
 # by 0.7 to 0.8 dB with the codes held, so a flat trim leaves those corners at
-# the flatness limit; one RCODE step moves the ratio by about 0.25 dB
-# (doc/notes/flatness-tilt.md).
+# the flatness limit; one RCODE step moves the ratio by about 0.3 dB
+# (design note on the flatness tilt).
 RATIO_TARGET_DB  = -0.3
 
 # The bound holds by construction: _Bench refuses any reading past the limit.

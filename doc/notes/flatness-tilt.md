@@ -1,0 +1,16 @@
+# Flatness at the flatness limit at ff, hot, and ss, cold
+
+The whole run on the extracted sections gave a flatness of 0.41 dB at ff, 85 C, 1.32 V against the 0.4 dB limit, and the schematic gave 0.41 dB at ss, -20 C, 1.08 V.
+
+Cause: the trim leaves the tap flat at 1.2 V and 27 C (0.05 dB at ff on the extracted sections), but with the codes held the low frequencies rise against the high ones at both temperature ends. At ff, 85 C, 1.32 V the tap falls from -10.82 dB at 0.2 MHz to -11.64 dB at 15 MHz (extracted, ac bench), and at ss, -20 C, 1.08 V from -10.62 to -11.44 dB (schematic). Both tilt the same way by about 0.8 dB, and half of that is the limit. One RCODE step moves the trimmed gain ratio of 200 kHz to 10 MHz by 0.30 to 0.33 dB (ff, ss and tt, ac bench), so the ratio lands anywhere within 0.15 dB of its target.
+
+Attempts on the trim's ratio target, ac bench (ff on the extracted sections, the others on the schematic):
+
+| attempt | ratio target | ff (85 C, 1.32 V) | ss (-20 C, 1.08 V) | tt | sf, fs |
+|---|---|---|---|---|---|
+| 0 | 0 dB | 0.410 dB (RCODE 12) | 0.411 dB (RCODE 7) | 0.052 dB | not run |
+| 1 | -0.2 dB | 0.410 dB (RCODE 12 stays nearest) | 0.210 dB (RCODE 6) | 0.052 dB | 0.205, 0.142 dB |
+| 2 | -0.3 dB | 0.264 dB (RCODE 11) | 0.210 dB | 0.211 dB | not run |
+| 3 | -0.3 dB, with the whole buffer lag in the phase target (see the note on the trim yield) | whole run | 0.210 dB | whole run | 0.036, 0.055 dB |
+
+Kept: attempt 3. A target of -0.3 dB sits near the middle of the tilt, so the trimmed ratio of -0.45 to -0.15 dB at 27 C turns into about +0.35 to +0.65 dB at the ends, and the tap at tt, trimmed at its own conditions, keeps about 0.2 dB. The common-mode flatness moves with it (0.93 to 0.84 dB at ss, 0.72 to 0.58 dB at tt on the schematic), but stays over the limit.
