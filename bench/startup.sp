@@ -27,8 +27,11 @@ xdut vdd 0 inp inn outp outn vcm f4 f3 f2 f1 f0 r3 r2 r1 r0 retlag_tap
 xloadp outp 0 cap_cmim w=25.8u l=25.8u
 xloadn outn 0 cap_cmim w=25.8u l=25.8u
 
-* core held on for the operating point only
-.nodeset v(xdut.xbias.ngate)=0.45 v(xdut.xbias.pgate)={vdd-0.6}
+* core held on, and VCM started near its power-up value, for the operating
+* point only; at ss, -20 C, 1.08 V the operating point otherwise falls back
+* on ngspice's transient fallback and settles with VCM at 0.12 V and the
+* buffer off, a state that the ramps below do not reach
+.nodeset v(xdut.xbias.ngate)=0.45 v(xdut.xbias.pgate)={vdd-0.6} v(vcm)=0.25
 
 .option method=gear reltol=1e-4
 .control

@@ -22,19 +22,19 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - Mx at a fixed 100 uA (10 units), W 100 um, L 0.5 um; the sensor pole is taken with gm_x + gmb_x, because the well is an AC ground.
      - ac bench prints the trimmed codes and the flat tap gain; ``make sensor`` prints the sensor pole at every crossing; ``make section``. The model bench is not built.
-     - sensor pole 37 to 68 MHz at every crossing; flat tap gain -12.1 dB (0.50 a section) at tt (see R2, DR2)
+     - sensor pole 37 to 68 MHz at every crossing; flat tap gain -12.5 dB (0.49 a section) at tt (see R2, DR2)
    * - DR2
      - Noise of the K-multiplied sensor bias, the output sinks and section 2 referred through section 1 exceed 200 uVrms.
      - high
      - K = 1, removal sink ahead of the diode, sinks at L = 4 um. Not enough at a flat section gain of 0.5.
      - noise bench at tt and at ss, 85 C, 1.08 V, with each section's gain and the share of each group summed from the generators.
-     - failed: 296.5 uVrms at tt, 341.4 uVrms at ss, 85 C; note flat-gain
+     - failed: 293.7 uVrms at tt, 337.2 uVrms at ss, 85 C; three attempts and a bootstrapped-well what-if in the design note on the flat gain
    * - DR3
      - A loop referenced to VCM moves section 1 alone when the input common mode is 30 mV off.
      - high
      - Each loop holds its output common mode to its input common mode on 400 kOhm rppd sense pairs.
      - ac bench with the input at VCM - 30 mV and + 30 mV, codes held; project rows common_mode_f90 and common_mode_flatness.
-     - common_mode_f90 passed (worst 5.83 % at sf, 85 C, 1.32 V); common_mode_flatness failed (1.06 dB at ss, 85 C, 1.08 V)
+     - common_mode_f90 failed (6.57 % at ss, 85 C, 1.08 V, since the trim centres the sections; design note on the trim yield); common_mode_flatness failed (1.22 dB at ss, 85 C, 1.08 V)
    * - DR4
      - The trim target lies on the 180-degree cut, so a bisection on the wrapped phase walks to a rail.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - M1 at an overdrive near 0.17 V on a long tail; a degenerated pair was tried and dropped (note degenerated-pair).
      - thd bench at every corner.
-     - failed at the cold skewed corners: -39.4 dBc at sf and -39.7 dBc at ss, both -20 C, 1.08 V; -43.9 dBc at tt, -48.3 dBc at ff
+     - failed at the cold skewed corners: -39.5 dBc at sf and -39.6 dBc at ss, both -20 C, 1.08 V; -43.8 dBc at tt, -48.2 dBc at ff; three attempts in the design note on cold THD
    * - DR6
      - Hot, the output-node devices lose their margin at ss, 85 C, 1.08 V.
      - medium
@@ -58,13 +58,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - Removal sink of 80 uA against Mx's 100 uA from one reference; NMOS references at two units to halve their mismatch.
      - offset and trim_yield rows; ``make sensor`` prints every output-node current.
-     - offset passed (1.61 mV sigma at ss, 40 samples); trim_yield failed (0.80 at ss): one section lands 2.0 to 2.5 % off while the other is trimmed
+     - offset passed (1.60 mV sigma at ss, 40 samples); trim_yield passed (40 of 40 at ss) once the trim took off the whole buffer lag; before that it failed at 0.80 (design note on the trim yield)
    * - DR8
      - The tap phase at typical has no margin once the buffer lag is added.
      - high
-     - Target of 180 degrees plus half the buffer lag, 1.9 degrees from the ac bench at tt with the buffer at 75 uA a side.
+     - Target of 180 degrees plus the whole buffer lag, 1.2 degrees from the ac bench at tt with the buffer at 120 uA a side. The plan's half of the lag left each section 0.8 % high and the trim yield at 0.80; the whole lag of the 75 uA buffer (1.9 degrees) took function_typical to 2.81 degrees.
      - tap bench at every corner.
-     - passed: 1.37 deg at tt, 5.14 deg at sf (whole run)
+     - passed: 2.16 deg at tt, 4.81 deg at ss (whole run)
    * - DR9
      - Trim steps coarser than stated at the ends of both DACs.
      - medium
@@ -96,7 +96,7 @@ The first build was read as a review reads it, and the plan was revised (revisio
      - The loop set the level shift by moving the sensor current, which swung 22 to 290 uA and starved the multiplier diode hot.
      - Mx at a fixed 100 uA that nothing moves; the loop drives the shared n-well of the two Mx devices (note well-actuator-range, three recorded attempts).
      - ``make sensor`` at every crossing; f90_drift and the common-mode rows.
-     - Mx current moves 1.6 % over the well's whole range at tt; f90_drift passed (worst 4.31 % at sf, 85 C, 1.32 V); the well runs out of range at fs, -20 C and at sf and ff, 85 C (open)
+     - Mx current moves 1.6 % over the well's whole range at tt; f90_drift passed (worst 4.22 % at sf, 85 C, 1.32 V); the well runs out of range at fs, -20 C and at sf and ff, 85 C (open)
    * - B2
      - Flat section gain 0.57 from g_o, the sensor's 1/gm_x and K_eff of 0.75.
      - 400 kOhm sense rppd, sinks at L = 4 um, a 20 uA multiplier diode.
@@ -106,7 +106,7 @@ The first build was read as a review reads it, and the plan was revised (revisio
      - Noise 222 uVrms; the per-device totals of ngspice are wrong for PSP.
      - Noise shares summed from the generator vectors; steering devices removed from the signal nodes.
      - noise bench at tt and ss, 85 C.
-     - open: 296.5 uVrms at tt; section 2 gives 68 % of the power, section 1 17 %, the buffer 15 %
+     - open: 293.7 uVrms at tt; section 2 gives 72 % of the power, section 1 18 %, the buffer 10 %
    * - B4
      - Saturation was judged at the output node alone.
      - Headroom bench over every current source, mirror and pair of the signal path, sensor, loop, buffer and bias.
@@ -129,14 +129,14 @@ The first build was read as a review reads it, and the plan was revised (revisio
      - passed: started at every corner from both ramps; reference current 6.5 uA (ss) to 15.8 uA (ff), VCM 0.216 to 0.331 V
    * - B8
      - Power rose to 2.9 and 4.7 mW hot as the steering current grew.
-     - No steering current; buffer at 75 uA a side; project row of twice the typical figure at every corner.
+     - No steering current; buffer at 120 uA a side for its lag (DR8); project row of 2.64 mW at every corner, twice the typical figure at 75 uA a side, kept.
      - power bench at every corner.
-     - passed: 1.32 mW at tt, 2.00 mW at ff, 0.88 mW at ss
+     - passed: 1.43 mW at tt, 2.18 mW at ff, 0.94 mW at ss
    * - B9
      - The M1 tail left saturation hot and moved f90 by up to 22 %.
      - One tail at L = 4 um and low Vdsat, M1 at an overdrive near 0.17 V.
      - headroom bench (the tail is in the row); f90_drift.
-     - open: f90_drift passed (worst 4.31 % at sf, 85 C, 1.32 V), but hot at 1.08 V, FCODE 31 and VCM + 30 mV the tail keeps -76 mV at fs and -65 mV at ss (headroom run)
+     - open: f90_drift passed (worst 4.22 % at sf, 85 C, 1.32 V), but hot at 1.08 V, FCODE 31 and VCM + 30 mV the tail keeps -76 mV at fs and -65 mV at ss (headroom run)
    * - B10
      - The 1 um tail let I01 rise 5 % over supply.
      - Tail at L = 4 um.
@@ -146,7 +146,7 @@ The first build was read as a review reads it, and the plan was revised (revisio
      - gm1 (PMOS) against gm2 (NMOS) under one NMOS constant-gm bias.
      - No PMOS reference; both pairs run from the same DAC, which the ac rows test.
      - ac bench at -20 and 85 C, codes held; flatness row.
-     - open in part: flatness failed at ff (0.41 dB); ripple with codes held reaches 0.59 dB at sf, 85 C, 1.08 V and 0.56 dB at ff, 85 C, 1.08 V (not a row, ac bench)
+     - flatness passed (0.20 dB at tt, 0.24 dB at ff) with the gain ratio trimmed 0.3 dB low against the tilt at the temperature ends (design note on the flatness tilt); ripple with codes held reaches 0.41 dB at sf, 85 C, 1.08 V (not a row, ac bench)
    * - R2
      - The noise budget assumed a flat section gain of 0.72.
      - Shares printed at the measured gain.
@@ -156,7 +156,7 @@ The first build was read as a review reads it, and the plan was revised (revisio
      - The input 30 mV above VCM took the tail out of saturation hot.
      - As B9; the input at VCM + 30 mV is in the headroom row.
      - headroom bench; common-mode rows.
-     - open for the tail hot at 1.08 V (as B9); common_mode_f90 passed (worst 5.83 % at sf, 85 C, 1.32 V); common_mode_flatness failed (1.06 dB at ss, 85 C, 1.08 V)
+     - open for the tail hot at 1.08 V (as B9); common_mode_f90 failed (6.57 % at ss, 85 C, 1.08 V); common_mode_flatness failed (1.22 dB at ss, 85 C, 1.08 V)
    * - R4
      - Section 1 drives two sense pairs and section 2 one.
      - The buffer carries a copy of the 400 kOhm sense pair and of the M1 gate.
@@ -212,9 +212,9 @@ The first build was read as a review reads it, and the plan was revised (revisio
      - no differential noise from the actuator; the loop's devices fall in each section's share, because the extracted sections are grouped by section
    * - V8
      - Power with the actuator exceeds 1.6 mW.
-     - Buffer at 75 uA a side, no actuator current.
+     - No actuator current; the buffer now runs at 120 uA a side for its lag (DR8).
      - power bench.
-     - passed: 1.32 mW at tt, 2.00 mW at ff, 0.88 mW at ss
+     - passed: 1.43 mW at tt, 2.18 mW at ff, 0.94 mW at ss
    * - V9
      - Section 2's actuator sink loads section 1.
      - No actuator sink exists.
@@ -429,3 +429,34 @@ The one-off runs were made once on the schematic (``--schematic``), at the commi
      - 16.7 to 33.3
 
 Every crossing misses one or more of the targets of the architecture's table for one section: K_eff is 0.76 to 0.82 against 1 within 2 %, g_o is 12 to 15 % of gm2 + gmb2 against 10 %, the flat gain is 0.44 to 0.56 against 0.65, and the diode current moves from 7.6 to 39 uA, more than 20 % from its tt value, with FCODE and temperature. The sensor pole meets its 24 MHz at every crossing. The well runs below its driver's range at fs and ss, -20 C (negative bottom margin) and the loop loses gain near the top of its range at sf and ff, 85 C, 1.08 V, where the output common mode misses by up to 37 mV.
+
+5 Attempts on the rows still open
+=================================
+
+Each row that the whole run still misses had at least three attempts, each recorded with its figures in a design note under ``doc/notes``. The figure given is the whole run's, on the extracted sections, at the commit that last changed this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Row
+     - Whole-run figure
+     - Attempts (design note)
+   * - thd
+     - -39.5 dBc (sf)
+     - M1 overdrive raised by 18 % and 41 % at the same gm1, and an ideal bootstrapped well; each traded the M1 tail's margin or the RCODE range (THD short of -40 dBc cold)
+   * - noise_typical, noise_slow_hot
+     - 293.7 and 337.2 uVrms
+     - Mx at 140 uA, the sensor diode at 30 uA, the IBF mirrors at half width, and an ideal bootstrapped-well what-if at 217 uVrms (flat section gain 0.5)
+   * - headroom
+     - -269 mV (fs, -20 C)
+     - three Mx sizings for the well's range (well actuator range); M1 at W 56, 34 and 28 um for the tail (tail headroom)
+   * - cmfb_dc_gain
+     - 4.2 dB (fs)
+     - the well driver's length, and the three Mx sizings for the well's range (common-mode loop gain; well actuator range)
+   * - common_mode_f90
+     - 6.57 % (ss, 85 C, 1.08 V)
+     - half and whole buffer lag in the trim target, and the buffer at 75 and 120 uA (trim yield)
+   * - common_mode_flatness
+     - 1.22 dB (ss, 85 C, 1.08 V)
+     - the sensor diode at 30 uA, the IBF mirrors at four times the area, the trim's gain-ratio target, and M1 at W 56 um (common-mode flatness)

@@ -43,22 +43,22 @@ The table gives each row of the specification from the whole `signoff run signof
 
 | Row | Limit | tt | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
-| f90_trimmed | at most 2 % | 1.09 % | 1.52 % (ss) | ac | met |
-| f90_drift | at most 6 % | 3.47 % (85 C, 1.32 V) | 4.31 % (sf, 85 C, 1.32 V) | ac | met |
-| flatness | at most 0.4 dB | 0.04 dB | 0.41 dB (ff) | ac | missed at ff |
-| thd | at most -40 dBc | -43.9 dBc | -39.4 dBc (sf) | thd | missed at sf and ss |
-| noise_typical | at most 200 uVrms | 296.5 uVrms | | noise | missed |
-| noise_slow_hot | at most 200 uVrms | | 341.4 uVrms (ss, 85 C) | noise | missed |
-| trim_yield | at least 0.95 | | 0.80 (ss, 40 samples) | ac | missed |
-| offset_sigma | at most 4 mV | | 1.61 mV (ss, 40 samples) | offset | met |
-| power | at most 1.6 mW | 1.32 mW | | power | met |
-| function_typical | at most 2.3 deg | 1.37 deg | | tap | met |
-| function_corners | at most 7.1 deg | 1.37 deg | 5.14 deg (sf) | tap | met |
+| f90_trimmed | at most 2 % | 0.18 % | 0.51 % (sf) | ac | met |
+| f90_drift | at most 6 % | 2.23 % (85 C, 1.32 V) | 4.22 % (sf, 85 C, 1.32 V) | ac | met |
+| flatness | at most 0.4 dB | 0.20 dB | 0.24 dB (ff) | ac | met |
+| thd | at most -40 dBc | -43.8 dBc | -39.5 dBc (sf) | thd | missed at sf and ss |
+| noise_typical | at most 200 uVrms | 293.7 uVrms | | noise | missed |
+| noise_slow_hot | at most 200 uVrms | | 337.2 uVrms (ss, 85 C) | noise | missed |
+| trim_yield | at least 0.95 | | 1.0 (ss, 40 samples) | ac | met |
+| offset_sigma | at most 4 mV | | 1.60 mV (ss, 40 samples) | offset | met |
+| power | at most 1.6 mW | 1.43 mW | | power | met |
+| function_typical | at most 2.3 deg | 2.16 deg | | tap | met |
+| function_corners | at most 7.1 deg | 2.16 deg | 4.81 deg (ss) | tap | met |
 | cmfb_phase_margin | at least 55 deg | 60.6 deg | 56.3 deg (ss) | cmfb | met |
 | bias_startup | flag 1 | 1 | 1 at every corner | startup | met |
 | model_f90 | at most 3 % | | | model | not built |
-| thd_stretch | at most -46 dBc | -43.9 dBc | -39.4 dBc (sf) | thd | stretch, missed |
-| noise stretch rows | at most 120 uVrms | 296.5 uVrms | 341.4 uVrms (ss, 85 C) | noise | stretch, missed |
+| thd_stretch | at most -46 dBc | -43.8 dBc | -39.5 dBc (sf) | thd | stretch, missed |
+| noise stretch rows | at most 120 uVrms | 293.7 uVrms | 337.2 uVrms (ss, 85 C) | noise | stretch, missed |
 
 The project adds five rows of its own, which the same run judges. They are listed below.
 
@@ -66,11 +66,11 @@ The project adds five rows of its own, which the same run judges. They are liste
 |---|---|---|---|---|---|
 | headroom, every current source, mirror and pair | at least 50 mV | -116 mV (85 C) | -269 mV (fs, -20 C) | headroom | missed in the common-mode loop, and hot at 1.08 V in the M1 tail and buffer |
 | cmfb_dc_gain | at least 30 dB | 32.4 dB | 4.2 dB (fs) | cmfb | missed at ff and fs |
-| power_corners | at most 2.64 mW | 1.32 mW | 2.00 mW (ff) | power | met |
-| common_mode_f90 | at most 6 % | 5.14 % (85 C, 1.32 V) | 5.83 % (sf, 85 C, 1.32 V) | ac | met |
-| common_mode_flatness | at most 0.4 dB | 0.70 dB (-20 C, 1.08 V) | 1.06 dB (ss, 85 C, 1.08 V) | ac | missed |
+| power_corners | at most 2.64 mW | 1.43 mW | 2.18 mW (ff) | power | met |
+| common_mode_f90 | at most 6 % | 4.69 % (-20 C, 1.08 V) | 6.57 % (ss, 85 C, 1.08 V) | ac | missed at ss |
+| common_mode_flatness | at most 0.4 dB | 0.63 dB (-20 C, 1.32 V) | 1.22 dB (ss, 85 C, 1.08 V) | ac | missed |
 
-At tt the trim procedure settles on FCODE 15 and RCODE 8 after 12 measurements. The corners trim from FCODE 7 (ff) to 25 (ss) and RCODE 4 (ss) to 12 (ff). The tap's flat gain is -12.1 dB, the buffer lags 1.91 degrees at 5 MHz, and the two sections sit at 5.050 and 5.054 MHz (ac bench, tt). VCM is 0.264 V at tt and 27 C (startup bench).
+At tt the trim procedure settles on FCODE 15 and RCODE 7 after 14 measurements. It takes off the buffer's whole lag of 1.2 degrees, so each section's 90-degree frequency is centred on 5 MHz (4.991 MHz for both at tt), and it trims the gain ratio of 200 kHz to 10 MHz 0.3 dB low, against the tilt that the tap takes at the temperature ends with its codes held. The corners trim from FCODE 7 (ff) to 25 (ss) and RCODE 3 (ss) to 11 (ff). The tap's flat gain is -12.5 dB (ac bench, tt). VCM is 0.264 V at tt and 27 C (startup bench).
 
 The common-mode loop moves the shared n-well of the two Mx followers. Its range does not cover every corner: the well needs about -0.52 V against the Mx source at fs, -20 C and +0.29 V at sf, 85 C, 1.32 V (sensor bench, schematic), and the loop loses its gain at those ends. The same well costs each follower about 17 % of its gain, which keeps each section near a flat gain of 0.5 and the noise over its limit. The notes under doc/notes give the attempts and their figures.
 
@@ -85,7 +85,7 @@ make tap      # draws the section, trims and characterises the tap at typical
 make check    # pytest, the kit-rule scripts on the drawn section, then signoff run on each configuration
 ```
 
-`make layout` writes `build/layout/section.gds`, and `make rules` measures LU.b and the wide-metal spacing on it with `layout/kitrules.py`. `signoff/section.toml` checks the drawn section alone (DRC, LVS, extraction, one row and the planted layout fault), and `signoff/retlag.toml` judges every row of the specification with both sections extracted. `make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section` and `make sensor`; their results stand in the design review findings, section 4 (One-off runs). The whole sign-off of the tap took 42 minutes on 8 cores, longer than the 30 minutes that CI aims at, because each section is simulated from its extracted netlist of about 400 devices.
+`make layout` writes `build/layout/section.gds`, and `make rules` measures LU.b and the wide-metal spacing on it with `layout/kitrules.py`. `signoff/section.toml` checks the drawn section alone (DRC, LVS, extraction, one row and the planted layout fault), and `signoff/retlag.toml` judges every row of the specification with both sections extracted. `make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section` and `make sensor`; their results stand in the design review findings, section 4 (One-off runs). The whole sign-off of the tap took 33 minutes on 8 cores (1992 s in its spec check), longer than the 30 minutes that CI aims at, because each section is simulated from its extracted netlist of about 400 devices.
 
 ## 5 Layout of the repository
 

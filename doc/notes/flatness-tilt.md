@@ -11,6 +11,8 @@ Attempts on the trim's ratio target, ac bench (ff on the extracted sections, the
 | 0 | 0 dB | 0.410 dB (RCODE 12) | 0.411 dB (RCODE 7) | 0.052 dB | not run |
 | 1 | -0.2 dB | 0.410 dB (RCODE 12 stays nearest) | 0.210 dB (RCODE 6) | 0.052 dB | 0.205, 0.142 dB |
 | 2 | -0.3 dB | 0.264 dB (RCODE 11) | 0.210 dB | 0.211 dB | not run |
-| 3 | -0.3 dB, with the whole buffer lag in the phase target (see the note on the trim yield) | whole run | 0.210 dB | whole run | 0.036, 0.055 dB |
+| 3 | -0.3 dB, with the whole buffer lag in the phase target (see the note on the trim yield) | 0.241 dB (whole run) | 0.210 dB | 0.199 dB (whole run) | 0.036, 0.055 dB |
 
 Kept: attempt 3. A target of -0.3 dB sits near the middle of the tilt, so the trimmed ratio of -0.45 to -0.15 dB at 27 C turns into about +0.35 to +0.65 dB at the ends, and the tap at tt, trimmed at its own conditions, keeps about 0.2 dB. The common-mode flatness moves with it (0.93 to 0.84 dB at ss, 0.72 to 0.58 dB at tt on the schematic), but stays over the limit.
+
+The whole run on the extracted sections with attempt 3 and the buffer at 120 uA a side gives a flatness of 0.199 dB at tt and at most 0.241 dB (ff), so the row is met at every corner.

@@ -16,3 +16,17 @@ Attempts, each on a copy, ac bench at ss with 40 samples on the schematic:
 | 5 | attempt 4 with the gain ratio trimmed 0.3 dB low (see the note on the flatness tilt) | 0.925 |
 
 Kept: attempt 5, in `retlag/trim.py`; the device changes of attempts 1 to 3 were not kept. With it the mean of the two sections fell to +0.38 % and the three misses left on the schematic are section 1 at 2.08, 2.14 and 2.30 % with section 2 within 0.7 %. The section difference, +0.86 % on average on the schematic against 0.08 % at tt on the extracted sections (whole run), is what remains.
+
+## Whole run and what it cost
+
+Taking off the whole lag raised the tap's own phase error at 5 MHz, which the function_typical row bounds at 2.3 degrees: the whole run gave 2.81 degrees at tt with the buffer at 75 uA a side. The buffer now runs at 120 uA a side with followers of W 100 um (the same current density), so its lag at 5 MHz is 1.21 degrees instead of 1.91 (ac bench, tt) and the trim takes off 1.2 degrees. The whole run on the extracted sections then gives trim_yield 1.0 (40 of 40 at ss), function_typical 2.155 degrees, power 1.43 mW at tt and 2.18 mW at ff.
+
+The project row common_mode_f90 went the other way. With the sections centred at 27 C, the low side at ss, 85 C, 1.08 V with the input 30 mV off VCM reaches 6.57 % against the row's 6 %:
+
+| attempt | trim target, buffer | trim_yield | function_typical | common_mode_f90 |
+|---|---|---|---|---|
+| 1 | half the lag, 75 uA (the design as it was) | 0.80 | 1.37 deg | 5.83 % (sf, 85 C, 1.32 V) |
+| 2 | the whole lag, 75 uA | 0.975 | 2.81 deg | 6.57 % (ss, 85 C, 1.08 V) |
+| 3 | the whole lag, 120 uA (kept) | 1.0 | 2.155 deg | 6.57 % (ss, 85 C, 1.08 V) |
+
+All three are whole runs on the extracted sections. Attempt 3 meets every binding row of the three and leaves the project row in the pending list: its low side is set by the M1 tail, which leaves saturation hot at 1.08 V with the input 30 mV high (see the note on tail headroom).
