@@ -1,0 +1,179 @@
+# ============================================================================
+# model.py - small-signal model of one allpass section and of the tap
+# ============================================================================
+# One section, after Retlag Architecture, section 3.1, and "Design
+# Considerations of MOS-Only Allpass Filters" (Yildiz, Toker, Kilinc,
+# Ozoguz), sections 4 and 5:
+#
+#     Y(s) = (gm2 + s (K_eff + 1) C) / (1 + s tau),    tau = C / gm_x
+#
+#     T(s) = (a_x Y(s) + s Cgd1 - gm1) / (Y(s) + gmb2 + g_o + s (Co + Cgd1))
+#
+# With tau = 0 the section is the paper's equation 5 with the multiplier of
+# its equation 6:
+#
+#     T(s) = (Ca / Cb) (s - (gm1 - a_x gm2) / Ca) / (s + (gm2 + gmb2 + g_o) / Cb)
+#     Ca = a_x (K_eff + 1) C + Cgd1,    Cb = (K_eff + 1) C + Co + Cgd1
+#
+# All values are SI: siemens, farads, seconds, hertz.
+
+import math
+from dataclasses import dataclass, replace
+
+import numpy
+from scipy.optimize import brentq
+
+
+FLAT_LOW_HZ   = 0.2e6
+FLAT_HIGH_HZ  = 15e6
+NOISE_LOW_HZ  = 0.5e6
+NOISE_HIGH_HZ = 10e6
+
+
+@dataclass(frozen=True)
+class Section:
+    gm1:   float          # M1 transconductance, one side
+    gm2:   float          # M2 follower transconductance
+    gmb2:  float          # M2 body transconductance (bulk at VSS)
+    C:     float          # floating capacitor from G to the output, Cgs2 included
+    K:     float = 1.0    # drawn mirror ratio
+    K_eff: float = 1.0    # copy current over sensed current at 5 MHz
+    gm_x:  float = math.inf   # sensor follower's gm_x + gmb_x; infinite gives tau = 0
+    a_x:   float = 1.0    # gain from the section input to G
+    g_o:   float = 0.0    # every other conductance at the output node
+    Cgd1:  float = 0.0    # M1 gate-drain capacitance, input to output
+    Co:    float = 0.0    # capacitance from the output to ground
+
+    @property
+    def tau(self):
+        return self.C / self.gm_x
+
+    @property
+    def Ca(self):
+        return self.a_x * (self.K_eff + 1) * self.C + self.Cgd1
+
+    @property
+    def Cb(self):
+        return (self.K_eff + 1) * self.C + self.Co + self.Cgd1
+
+
+# ---------------------------------------------------------------------------
+# Transfer function
+# ---------------------------------------------------------------------------
+
+def floating_admittance(section, frequency):
+    """Y(s) of the floating RC simulator with the multiplier and the sensor pole."""
+    s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
+    return (section.gm2 + s * (section.K_eff + 1) * section.C) / (1 + s * section.tau)
+
+
+def transfer(section, frequency):
+    """T(s) of one section, output over input, differential."""
+    s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
+    Y = floating_admittance(section, frequency)
+    numerator = section.a_x * Y + s * section.Cgd1 - section.gm1
+    denominator = Y + section.gmb2 + section.g_o + s * (section.Co + section.Cgd1)
+    return numerator / denominator
+
+
+def ideal_pole_hz(section):
+    """The paper's section 5 pole, gm2 / (2 pi C (K + 1))."""
+    return section.gm2 / (2 * math.pi * section.C * (section.K + 1))
+
+
+def allpass_gm1(section):
+    """gm1 that makes the section allpass with tau = 0 (the paper's section 4,
+    with a_x, the multiplier and g_o): the zero mirrors the pole."""
+    ratio = section.Ca / section.Cb
+    return section.a_x * section.gm2 + ratio * (section.gm2 + section.gmb2 + section.g_o)
+
+
+# ---------------------------------------------------------------------------
+# Figures of one section
+# ---------------------------------------------------------------------------
+
+def f90_hz(section, low=1e3, high=1e10):
+    """Frequency at which the section turns the signal by 90 degrees.
+
+    The output is inverted at low frequency and in phase at high frequency, so
+    the real part of T changes sign once between them.
+    """
+    def real(frequency):
+        return float(numpy.real(transfer(section, frequency)))
+    if real(low) >= 0 or real(high) <= 0:
+        raise ValueError("the section does not turn from -1 to +1 between "
+                         f"{low:g} and {high:g} Hz; check gm1 against a_x gm2")
+    return math.exp(brentq(lambda x: real(math.exp(x)), math.log(low), math.log(high), xtol=1e-12))
+
+
+def flat_gain(section, frequency=1e6):
+    return float(abs(transfer(section, frequency)))
+
+
+def ripple_db(response_db):
+    """Half the peak-to-peak spread of a magnitude in dB."""
+    return (max(response_db) - min(response_db)) / 2
+
+
+def flatness_db(sections, low=FLAT_LOW_HZ, high=FLAT_HIGH_HZ, points=200):
+    """Flatness of the cascade of sections over the band."""
+    frequency = numpy.geomspace(low, high, points)
+    response = numpy.ones_like(frequency, dtype=complex)
+    for section in sections:
+        response = response * transfer(section, frequency)
+    return ripple_db(20 * numpy.log10(numpy.abs(response)))
+
+
+# ---------------------------------------------------------------------------
+# Mismatch
+# ---------------------------------------------------------------------------
+
+def f90_sigma_pct(section, i02, current_sigmas, share_gm2=0.5):
+    """Sigma of f90 of one section, in percent, from the currents at the output.
+
+    I02 is the difference of the sink currents and every other current at the
+    output node, so each current's own sigma lands on I02 whole. gm2 moves as
+    I02 to the power share_gm2 (0.5 in strong inversion, 1 in weak), and f90
+    follows gm2 + gmb2 + g_o with gmb2 in proportion to gm2.
+    """
+    sigma_i02 = math.sqrt(sum(sigma ** 2 for sigma in current_sigmas))
+    moving = section.gm2 + section.gmb2
+    return 100 * share_gm2 * (sigma_i02 / i02) * moving / (moving + section.g_o)
+
+
+def difference_sigma_pct(sigma_pct):
+    """Sigma of the f90 difference of two sections drawn alike and alone."""
+    return math.sqrt(2) * sigma_pct
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+def integrated(frequency, density, low=NOISE_LOW_HZ, high=NOISE_HIGH_HZ):
+    """Integral over the band of a power density (V^2/Hz), trapezoids in frequency."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    inside = (frequency >= low) & (frequency <= high)
+    if inside.sum() < 2:
+        raise ValueError("fewer than two noise points lie in the band")
+    f, d = frequency[inside], density[inside]
+    return float(numpy.sum((d[1:] + d[:-1]) * numpy.diff(f)) / 2)
+
+
+def input_noise_uvrms(stage_powers, stage_gains):
+    """Input-referred noise of a cascade, in uVrms.
+
+    stage_powers are each stage's own output noise power in the band (V^2),
+    stage_gains each stage's flat gain. A stage's noise is referred through its
+    own gain and the gains of the stages ahead of it.
+    """
+    if len(stage_powers) != len(stage_gains):
+        raise ValueError("one gain is needed for each stage")
+    total, gain_ahead = 0.0, 1.0
+    for power, gain in zip(stage_powers, stage_gains):
+        if gain <= 0:
+            raise ValueError("stage gains must be positive")
+        gain_ahead *= gain
+        total += power / gain_ahead ** 2
+    return 1e6 * math.sqrt(total)

@@ -1,0 +1,141 @@
+# ============================================================================
+# test_model.py - section model against answers worked by hand
+# ============================================================================
+
+import math
+
+import numpy
+import pytest
+
+from retlag import model
+from retlag.model import Section
+
+
+# Numbers of the project's own choosing: gm2 of 330 uS on 5 pF with K = 1
+GM2 = 330e-6
+CAP = 5e-12
+
+
+def ideal(**changes):
+    values = dict(gm1=2 * GM2, gm2=GM2, gmb2=0.0, C=CAP, K=1.0, K_eff=1.0)
+    values.update(changes)
+    return Section(**values)
+
+
+# ---------------------------------------------------------------------------
+# The paper's section 5: the multiplied pole
+# ---------------------------------------------------------------------------
+
+def test_ideal_pole():
+    section = ideal()
+    expected = GM2 / (2 * math.pi * CAP * 2)          # 5.2521 MHz by hand
+    assert model.ideal_pole_hz(section) == pytest.approx(5.2521e6, rel=1e-4)
+    assert model.f90_hz(section) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("K", [1.0, 2.0, 4.0])
+def test_pole_falls_with_the_multiplier(K):
+    section = ideal(K=K, K_eff=K)
+    assert model.f90_hz(section) == pytest.approx(GM2 / (2 * math.pi * CAP * (K + 1)), rel=1e-9)
+
+
+def test_ideal_section_is_allpass_with_unit_gain():
+    section = ideal()
+    frequency = numpy.geomspace(1e4, 1e9, 50)
+    assert numpy.allclose(numpy.abs(model.transfer(section, frequency)), 1.0, atol=1e-12)
+    assert model.transfer(section, 1e3).real == pytest.approx(-1.0, abs=1e-4)
+
+
+def test_wrong_balance_is_refused():
+    with pytest.raises(ValueError, match="does not turn"):
+        model.f90_hz(ideal(gm1=0.5 * GM2))
+
+
+# ---------------------------------------------------------------------------
+# The paper's section 4: gmb2, Cgd1 and Co
+# ---------------------------------------------------------------------------
+
+def test_corrected_allpass_condition():
+    # Ca = 2 * 5 pF + 0.2 pF = 10.2 pF, Cb = 10.2 pF + 1 pF = 11.2 pF
+    section = ideal(gmb2=37e-6, Cgd1=0.2e-12, Co=1e-12)
+    ratio = 10.2 / 11.2
+    assert section.Ca == pytest.approx(10.2e-12)
+    assert section.Cb == pytest.approx(11.2e-12)
+    gm1 = (1 + ratio) * GM2 + ratio * 37e-6           # 664.2 uS by hand
+    assert model.allpass_gm1(section) == pytest.approx(gm1, rel=1e-12)
+    assert gm1 == pytest.approx(664.2e-6, rel=1e-4)
+
+    balanced = model.replace(section, gm1=gm1)
+    frequency = numpy.geomspace(1e4, 1e9, 50)
+    assert numpy.allclose(numpy.abs(model.transfer(balanced, frequency)), ratio, rtol=1e-9)
+    # pole (gm2 + gmb2) / (2 pi Cb) = 5.2163 MHz by hand
+    assert model.f90_hz(balanced) == pytest.approx(367e-6 / (2 * math.pi * 11.2e-12), rel=1e-6)
+
+
+def test_uncorrected_condition_is_not_flat():
+    # gm1 = 2 gm2 leaves 330/367 = 0.8992 at low frequency against
+    # Ca/Cb = 10/11 = 0.9091 at high: 0.0475 dB at most, less inside the band
+    section = ideal(gmb2=37e-6, Co=1e-12)
+    assert 0.03 < model.flatness_db([section]) < 0.0475
+    balanced = model.replace(section, gm1=model.allpass_gm1(section))
+    assert model.flatness_db([balanced]) < 1e-9
+
+
+def test_body_effect_sign():
+    # gmb2 adds to the output conductance, so f90 rises with it at the same gm1
+    base = ideal(gm1=2.2 * GM2)
+    assert model.f90_hz(model.replace(base, gmb2=37e-6)) > model.f90_hz(base)
+
+
+def test_mirror_shortfall_raises_f90():
+    # K_eff of 0.78 against K = 1 multiplies C by 1.78 instead of 2
+    section = ideal(K_eff=0.78)
+    assert model.f90_hz(section) == pytest.approx(GM2 / (2 * math.pi * CAP * 1.78), rel=1e-9)
+
+
+def test_sensor_pole_adds_phase():
+    fast = ideal()
+    slow = ideal(gm_x=1.8e-3)                        # tau = 2.78 ns
+    assert slow.tau == pytest.approx(CAP / 1.8e-3)
+    assert model.f90_hz(slow) != pytest.approx(model.f90_hz(fast), rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Mismatch, from a hand sum
+# ---------------------------------------------------------------------------
+
+def test_mismatch_from_hand_sum():
+    # Three currents at the output with sigmas 0.3, 0.4 and 1.2 uA root-sum to
+    # 1.3 uA on 36 uA of I02: 3.611 %, half of it on gm2 in strong inversion.
+    section = ideal()
+    sigma = model.f90_sigma_pct(section, 36e-6, [0.3e-6, 0.4e-6, 1.2e-6])
+    assert sigma == pytest.approx(0.5 * 1.3 / 36 * 100, rel=1e-12)
+    assert sigma == pytest.approx(1.8056, rel=1e-4)
+    assert model.difference_sigma_pct(sigma) == pytest.approx(2.5534, rel=1e-4)
+
+
+def test_output_conductance_dilutes_mismatch():
+    sigma = model.f90_sigma_pct(ideal(g_o=33e-6), 36e-6, [1.3e-6])
+    assert sigma == pytest.approx(1.8056 * 330 / 363, rel=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+def test_input_noise_of_a_cascade():
+    # Each stage 1e-8 V^2 at its output; gains 0.5, 0.5 and 1:
+    # 1e-8 (1/0.25 + 1/0.0625 + 1/0.0625) = 3.6e-7 V^2, 600 uVrms
+    assert model.input_noise_uvrms([1e-8, 1e-8, 1e-8], [0.5, 0.5, 1.0]) == pytest.approx(600.0)
+
+
+def test_band_integral():
+    frequency = numpy.linspace(0, 20e6, 2001)
+    density = numpy.full_like(frequency, 4e-18)       # 2 nV/sqrt(Hz)
+    assert model.integrated(frequency, density) == pytest.approx(4e-18 * 9.5e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("powers, gains", [([1e-8], [0.5, 0.5]), ([1e-8, 1e-8], [0.5, 0.0])])
+def test_noise_inputs_checked(powers, gains):
+    with pytest.raises(ValueError):
+        model.input_noise_uvrms(powers, gains)

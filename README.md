@@ -95,7 +95,7 @@ Each block is one hand-written SPICE subcircuit, and the benches are plain ngspi
 |---|---|
 | cells/ | bias, freq_dac, ratio_dac, allpass, cmfb, section (allpass with its cmfb, the drawn cell), buffer and the top retlag_tap |
 | layout/ | the klayout.db script of the section, the kit-rule scripts and the script of the layout PNG |
-| retlag/ | the trim procedure (`trim.py`) and the benches' measurements (`measure.py`) |
+| retlag/ | the trim procedure (`trim.py`), the benches' measurements (`measure.py`) and the section model (`model.py`, tested against worked answers; its bench is not built yet) |
 | bench/ | `tapbench.py` and `tapsim.py` (trimmed benches) and the decks offset, cmfb, startup, headroom, sensor, section and section_op |
 | signoff/ | the two configurations, the copy of the locked limits and the pending list |
 | tests/ | pytest cases of the trim procedure, the measurements and the kit-rule scripts; drawn rule cases in tests/cases, the planted layout fault in tests/faults |
