@@ -23,11 +23,11 @@ from dataclasses import dataclass, replace
 import numpy
 from scipy.optimize import brentq
 
+from retlag import measure
+
 
 FLAT_LOW_HZ   = 0.2e6
 FLAT_HIGH_HZ  = 15e6
-NOISE_LOW_HZ  = 0.5e6
-NOISE_HIGH_HZ = 10e6
 
 
 @dataclass(frozen=True)
@@ -110,18 +110,13 @@ def flat_gain(section, frequency=1e6):
     return float(abs(transfer(section, frequency)))
 
 
-def ripple_db(response_db):
-    """Half the peak-to-peak spread of a magnitude in dB."""
-    return (max(response_db) - min(response_db)) / 2
-
-
 def flatness_db(sections, low=FLAT_LOW_HZ, high=FLAT_HIGH_HZ, points=200):
     """Flatness of the cascade of sections over the band."""
     frequency = numpy.geomspace(low, high, points)
     response = numpy.ones_like(frequency, dtype=complex)
     for section in sections:
         response = response * transfer(section, frequency)
-    return ripple_db(20 * numpy.log10(numpy.abs(response)))
+    return measure.ripple_db(frequency, response, low, high)
 
 
 # ---------------------------------------------------------------------------
@@ -150,22 +145,12 @@ def difference_sigma_pct(sigma_pct):
 # Noise
 # ---------------------------------------------------------------------------
 
-def integrated(frequency, density, low=NOISE_LOW_HZ, high=NOISE_HIGH_HZ):
-    """Integral over the band of a power density (V^2/Hz), trapezoids in frequency."""
-    frequency = numpy.asarray(frequency, dtype=float)
-    density = numpy.asarray(density, dtype=float)
-    inside = (frequency >= low) & (frequency <= high)
-    if inside.sum() < 2:
-        raise ValueError("fewer than two noise points lie in the band")
-    f, d = frequency[inside], density[inside]
-    return float(numpy.sum((d[1:] + d[:-1]) * numpy.diff(f)) / 2)
-
-
 def input_noise_uvrms(stage_powers, stage_gains):
     """Input-referred noise of a cascade, in uVrms.
 
     stage_powers are each stage's own output noise power in the band (V^2),
-    stage_gains each stage's flat gain. A stage's noise is referred through its
+    the square of measure.integrated_uvrms of its density, and stage_gains each
+    stage's flat gain. A stage's noise is referred through its
     own gain and the gains of the stages ahead of it.
     """
     if len(stage_powers) != len(stage_gains):

@@ -129,12 +129,6 @@ def test_input_noise_of_a_cascade():
     assert model.input_noise_uvrms([1e-8, 1e-8, 1e-8], [0.5, 0.5, 1.0]) == pytest.approx(600.0)
 
 
-def test_band_integral():
-    frequency = numpy.linspace(0, 20e6, 2001)
-    density = numpy.full_like(frequency, 4e-18)       # 2 nV/sqrt(Hz)
-    assert model.integrated(frequency, density) == pytest.approx(4e-18 * 9.5e6, rel=1e-9)
-
-
 @pytest.mark.parametrize("powers, gains", [([1e-8], [0.5, 0.5]), ([1e-8, 1e-8], [0.5, 0.0])])
 def test_noise_inputs_checked(powers, gains):
     with pytest.raises(ValueError):

@@ -39,7 +39,7 @@ The macro has the following ports. Codes are static CMOS levels from the channel
 
 ## 3 Results
 
-The table gives each row of the specification from the whole `signoff run signoff/retlag.toml`, with both sections drawn, extracted by Magic (capacitance only) and simulated from that netlist, and the bias, DACs and buffer on their schematics with the kit's junction areas and estimated wire loads. The typical figure comes from the tt corner of the bench named, and the worst figure is the worst over the corners and conditions that the row runs at.
+The table gives each row of the specification from the whole `signoff run signoff/retlag.toml` that `.ci/run` makes, at the commit that last changed this table, with both sections drawn, extracted by Magic (capacitance only) and simulated from that netlist, and the bias, DACs and buffer on their schematics with the kit's junction areas and estimated wire loads. The typical figure comes from the tt corner of the bench named, and the worst figure is the worst over the corners and conditions that the row runs at.
 
 | Row | Limit | tt | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
