@@ -21,8 +21,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The sensor's 1/gm_x in series with the multiplied capacitor lowers the flat gain and f90 against the tau = 0 formula.
      - high
      - Mx at a fixed 100 uA (10 units), W 100 um, L 0.5 um; the sensor pole is taken with gm_x + gmb_x, because the well is an AC ground.
-     - ac bench prints the trimmed codes and the flat tap gain; ``make sensor`` prints the sensor pole at every crossing; ``make section``. The model bench is not built.
-     - sensor pole 37 to 68 MHz at every crossing; flat tap gain -12.5 dB (0.49 a section) at tt (see R2, DR2)
+     - ac bench prints the trimmed codes and the flat tap gain; ``make sensor`` prints the sensor pole at every crossing; ``make section``; the model bench, whose section model carries the sensor's conductance and the mirror's K_eff, at every corner.
+     - sensor pole 37 to 68 MHz at every crossing; flat tap gain -12.5 dB (0.49 a section) at tt (see R2, DR2); the model bench's f90 lies within 0.45 % of the transistors at every corner, with the sensor at 1.69 mS on 5.29 pF and K_eff 0.85 at tt
    * - DR2
      - Noise of the K-multiplied sensor bias, the output sinks and section 2 referred through section 1 exceed 200 uVrms.
      - high

@@ -3,14 +3,30 @@
 # ============================================================================
 # One section, after Retlag Architecture, section 3.1, and "Design
 # Considerations of MOS-Only Allpass Filters" (Yildiz, Toker, Kilinc,
-# Ozoguz), sections 4 and 5:
+# Ozoguz), sections 4 and 5. With the input at v_i, the sensor follower Mx
+# carries i_x from the G node to the mirror, and three equations hold:
+#
+#     Mx:      i_x = gm_x (v_g - a_x v_i)
+#     G node:  i_x + (g_g + s Cg) v_g + s C (v_g - v_o) + s Cgx (v_g - v_i) = 0
+#     output:  (gm2 + s C_out)(v_g - v_o) - gmb2 v_o - K(s) i_x - gm1 v_i
+#              + s Cgd1 (v_i - v_o) - (g_o + s Co) v_o = 0
+#
+#     K(s) = K_eff / (1 + s / (2 pi f_mirror))
+#
+# C is the floating capacitor as the G node sees it, C_out as the output
+# sees it: M2 in saturation puts less of its gate charge on its source than
+# on its gate, so the two differ by a few percent (C_out = C unless given).
+#
+# T(s) = v_o / v_i. With g_g, Cg and Cgx at zero, C_out = C and the mirror
+# pole far off,
+# the output equation closes into the floating admittance of the sensor,
 #
 #     Y(s) = (gm2 + s (K_eff + 1) C) / (1 + s tau),    tau = C / gm_x
 #
 #     T(s) = (a_x Y(s) + s Cgd1 - gm1) / (Y(s) + gmb2 + g_o + s (Co + Cgd1))
 #
-# With tau = 0 the section is the paper's equation 5 with the multiplier of
-# its equation 6:
+# and with tau = 0 it is the paper's equation 5 with the multiplier of its
+# equation 6:
 #
 #     T(s) = (Ca / Cb) (s - (gm1 - a_x gm2) / Ca) / (s + (gm2 + gmb2 + g_o) / Cb)
 #     Ca = a_x (K_eff + 1) C + Cgd1,    Cb = (K_eff + 1) C + Co + Cgd1
@@ -43,6 +59,15 @@ class Section:
     g_o:   float = 0.0    # every other conductance at the output node
     Cgd1:  float = 0.0    # M1 gate-drain capacitance, input to output
     Co:    float = 0.0    # capacitance from the output to ground
+    g_g:   float = 0.0    # conductance from G to ground, the sensor bias's gds
+    Cg:    float = 0.0    # capacitance from G to ground; its current is mirrored too
+    Cgx:   float = 0.0    # Mx gate-source capacitance, input to G
+    f_mirror: float = math.inf   # pole of the mirror at its diode node
+    C_out: float = None   # the floating capacitor as the output sees it; C if None
+
+    @property
+    def Cz(self):
+        return self.C if self.C_out is None else self.C_out
 
     @property
     def tau(self):
@@ -67,13 +92,35 @@ def floating_admittance(section, frequency):
     return (section.gm2 + s * (section.K_eff + 1) * section.C) / (1 + s * section.tau)
 
 
-def transfer(section, frequency):
-    """T(s) of one section, output over input, differential."""
+def mirror_gain(section, frequency):
+    """K(s), the copy current over the sensed current."""
     s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
-    Y = floating_admittance(section, frequency)
-    numerator = section.a_x * Y + s * section.Cgd1 - section.gm1
-    denominator = Y + section.gmb2 + section.g_o + s * (section.Co + section.Cgd1)
-    return numerator / denominator
+    return section.K_eff / (1 + s / (2 * math.pi * section.f_mirror))
+
+
+def transfer(section, frequency):
+    """T(s) of one section, output over input, differential.
+
+    Solves the three equations of the header for v_g, v_o and i_x with
+    v_i = 1, one frequency at a time.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    flat = numpy.atleast_1d(frequency)
+    s = 2j * math.pi * flat
+    K = numpy.atleast_1d(mirror_gain(section, flat))
+    r_x = 1 / section.gm_x
+    p = section
+    response = numpy.empty(flat.shape, dtype=complex)
+    for index, (sk, Kk) in enumerate(zip(s, K)):
+        #              v_g                                      v_o                                                    i_x
+        matrix = numpy.array([
+            [-1,                                            0,                                                      r_x],
+            [p.g_g + sk * (p.Cg + p.C + p.Cgx),             -sk * p.C,                                              1],
+            [p.gm2 + sk * p.Cz,                             -(p.gm2 + sk * p.Cz + p.gmb2 + p.g_o + sk * (p.Co + p.Cgd1)), -Kk],
+        ], dtype=complex)
+        drive = numpy.array([-p.a_x, sk * p.Cgx, p.gm1 - sk * p.Cgd1], dtype=complex)
+        response[index] = numpy.linalg.solve(matrix, drive)[1]
+    return response.reshape(frequency.shape) if frequency.ndim else complex(response[0])
 
 
 def ideal_pole_hz(section):

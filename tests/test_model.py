@@ -101,6 +101,42 @@ def test_sensor_pole_adds_phase():
 
 
 # ---------------------------------------------------------------------------
+# The three node equations against their closed forms
+# ---------------------------------------------------------------------------
+
+def test_node_equations_close_into_the_floating_admittance():
+    section = ideal(gmb2=37e-6, g_o=20e-6, Cgd1=0.1e-12, Co=1e-12, gm_x=1.8e-3, a_x=0.82, K_eff=0.85)
+    frequency = numpy.geomspace(1e5, 1e8, 30)
+    s = 2j * math.pi * frequency
+    Y = model.floating_admittance(section, frequency)
+    closed = (0.82 * Y + s * 0.1e-12 - 2 * GM2) / (Y + 57e-6 + s * 1.1e-12)
+    assert numpy.allclose(model.transfer(section, frequency), closed, rtol=1e-10)
+
+
+def test_g_node_capacitance_is_mirrored_into_the_zero():
+    # tau = 0 and gm1 = 2 gm2: T = (s Ca - gm2) / (s Cb + gm2) with Cb = 2C and
+    # Ca = Cb + K Cg, so f90 = gm2 / (2 pi sqrt(Ca Cb)) = 5.1255 MHz by hand
+    section = ideal(Cg=0.5e-12)
+    assert model.f90_hz(section) == pytest.approx(GM2 / (2 * math.pi * math.sqrt(10.5e-12 * 10e-12)), rel=1e-9)
+    assert model.f90_hz(section) == pytest.approx(5.1255e6, rel=1e-4)
+
+
+def test_output_side_capacitance_sets_the_pole():
+    # tau = 0: (gm2 + s (C_out + K C)) (v_i - v_o) = gm1 v_i, an allpass with
+    # its pole at gm2 / (2 pi 9.6 pF) = 5.4709 MHz by hand
+    section = ideal(C_out=4.6e-12)
+    assert model.f90_hz(section) == pytest.approx(5.4709e6, rel=1e-4)
+    assert abs(model.transfer(section, 5e6)) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_mirror_pole():
+    section = ideal(K_eff=0.9, f_mirror=80e6)
+    gain = model.mirror_gain(section, 80e6)
+    assert abs(gain) == pytest.approx(0.9 / math.sqrt(2))
+    assert numpy.angle(gain, deg=True) == pytest.approx(-45.0)
+
+
+# ---------------------------------------------------------------------------
 # Mismatch, from a hand sum
 # ---------------------------------------------------------------------------
 

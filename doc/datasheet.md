@@ -1,0 +1,141 @@
+# Retlag trimmed analog delay tap
+
+## 1 Description
+
+Retlag delays the receive signal of one ultrasound beamforming channel by 180 degrees at 5.0 MHz (100 ns). It is a hard macro on IHP SG13G2 built from 1.2 V sg13_lv devices only. Two cascaded first-order MOS-only allpass sections each turn a 5.0 MHz tone by 90 degrees, and a source-follower buffer drives the sampling load. Each section's capacitor is the gate capacitance between its G node and its output, enlarged by a current mirror of ratio K = 1 that senses its current through the follower Mx, after the capacitance multiplier of "Design Considerations of MOS-Only Allpass Filters" (Yildiz, Toker, Kilinc, Ozoguz), section 5.
+
+The production tester trims each part once at 1.2 V and 27 C with the procedure of section 5. The two codes are then held on the macro's pins. FCODE scales every section current and moves the 90-degree frequency, and RCODE scales the input pair's current alone and sets the balance of the allpass.
+
+## 2 Block diagram and ports
+
+The bias block makes VCM and the reference currents, the two DACs turn the codes into the section currents, and each section carries its own common-mode loop. The section with its loop is drawn once and placed twice.
+
+```
+            FCODE[4:0]      RCODE[3:0]
+                |               |
+   +------+   +----------+   +-----------+
+   | bias |-->| freq_dac |-->| ratio_dac |      IF1, IF2 follow FCODE;
+   +------+   +----------+   +-----------+      IR1, IR2 follow FCODE and RCODE
+      |  VCM       | IF1, IF2       | IR1, IR2
+      v            v                v
+ INP  +-----------+   +-----------+   +--------+  OUTP
+ ---->| section 1 |-->| section 2 |-->| buffer |------> 1 pF per side
+ INN  +-----------+   +-----------+   +--------+  OUTN
+```
+
+The macro's ports are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| INP, INN | input | differential signal, 100 mVpp nominal, common mode at VCM within 30 mV |
+| OUTP, OUTN | output | buffered differential output, each side loaded by 1 pF |
+| VCM | output | common-mode reference for the preceding stage, no DC load |
+| FCODE4 to FCODE0 | input | frequency trim code, static CMOS levels |
+| RCODE3 to RCODE0 | input | balance trim code, static CMOS levels |
+
+## 3 Operating conditions
+
+The benches hold the macro to the conditions in the table below. Every figure of section 6 was taken under them.
+
+| Condition | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| Process corners | tt, ss, ff, sf, fs (ss and ff with the kit's worst and best resistor and capacitor corners) |
+| Source | 1 kOhm per side, biased from VCM |
+| Input common mode | VCM - 30 mV to VCM + 30 mV |
+| Load | 1 pF cap_cmim per side (25.8 um square), plus 30 fF of wire |
+| Trim | 1.2 V and 27 C, once per part |
+
+## 4 Integration notes
+
+VCM is 0.264 V at tt, 27 C (startup bench). The preceding stage must set its output common mode from VCM and must draw no DC current from it. Each section's loop holds its output common mode to its own input common mode, so an input common mode up to 30 mV off VCM is followed through the tap. The output common mode sits one follower gate-source voltage above section 2's, near 0.8 V.
+
+The outputs are source followers at 120 uA a side, sized for the 1 pF sampling load and its 30 fF of wire. The trim takes off a buffer lag of 1.2 degrees, the lag with this load, so a heavier load moves the tap's phase by its extra lag.
+
+The code pins are static. They must be held at the trimmed codes from the channel's register before the tap is used.
+
+At power-up the bias block starts by itself. With the supply and the code pins ramped from zero in 1 us or 200 us, the reference current settles within 25 % and VCM within 50 mV of their operating points at every corner (startup bench), and the tap bench measures its phase from 38 to 40 us after a 1 us ramp.
+
+## 5 Trim procedure
+
+The tester calls `retlag.trim.trim(measure)` once per part at 1.2 V and 27 C. `measure(fcode, rcode)` sets the codes, measures the tap's complex response at 5 MHz, 10 MHz and 200 kHz, and returns them as a mapping of frequency in Hz to the complex output over input. The procedure returns a `TrimResult` with the codes to store, the number of measurements, and the residual phase and gain-ratio errors.
+
+The procedure runs in three steps:
+1. FCODE is found by bisection, with RCODE at 8, so that the phase of the inverted tap at 5 MHz equals minus the buffer's lag of 1.2 degrees. Each section's 90-degree frequency is then centred on 5 MHz.
+2. RCODE is found by bisection at that FCODE, so that the gain at 200 kHz lies 0.3 dB below the gain at 10 MHz. The offset is set against the tilt that the tap takes at the temperature ends with its codes held.
+3. FCODE is revisited from its first value at the new RCODE.
+
+The procedure takes at most 20 measurements, 14 at tt. It raises `TrimError`, and the part must be binned, in the cases below.
+
+| Case | Message names |
+|---|---|
+| A measurement is missing, not a mapping, or lacks one of the three frequencies | the codes and the missing frequency |
+| A reading is not a finite complex number, or has zero magnitude | the codes and the reading |
+| The phase does not rise with FCODE, or the ratio does not rise with RCODE, beyond 0.05 degrees or 0.01 dB | both codes and both readings |
+| The target lies beyond an end code by more than that tolerance | the end code, the reading and the target |
+| The revisit would need more than the 20 measurements | the codes reached |
+
+## 6 Electrical characteristics
+
+The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml`) at commit a011dbe, with both sections drawn, extracted by Magic (capacitance only) and simulated from that netlist, and the bias, DACs and buffer on their schematics. The typical figure is the tt corner of the bench named, and the worst figure is the worst over every corner and condition of the row. The model_f90 row comes from the model bench, run alone at each corner on the extracted section at the commit that added it.
+
+| Row | Limit | tt | Worst (where) | Bench | Status |
+|---|---|---|---|---|---|
+| f90_trimmed | at most 2 % | 0.18 % | 0.51 % (sf) | ac | met |
+| f90_drift | at most 6 % | 2.23 % (85 C, 1.32 V) | 4.22 % (sf, 85 C, 1.32 V) | ac | met |
+| flatness | at most 0.4 dB | 0.20 dB | 0.24 dB (ff) | ac | met |
+| thd | at most -40 dBc | -43.8 dBc | -39.5 dBc (sf, -20 C, 1.08 V) | thd | missed at sf and ss |
+| noise_typical | at most 200 uVrms | 293.7 uVrms | | noise | missed |
+| noise_slow_hot | at most 200 uVrms | | 337.2 uVrms (ss, 85 C, 1.08 V) | noise | missed |
+| trim_yield | at least 0.95 | | 1.0 (ss, 40 samples) | ac | met |
+| offset_sigma | at most 4 mV | | 1.60 mV (ss, 40 samples) | offset | met |
+| power | at most 1.6 mW | 1.43 mW | | power | met |
+| function_typical | at most 2.3 deg | 2.16 deg | | tap | met |
+| function_corners | at most 7.1 deg | 2.16 deg | 4.81 deg (ss) | tap | met |
+| cmfb_phase_margin | at least 55 deg | 60.6 deg | 56.3 deg (ss) | cmfb | met |
+| bias_startup | flag 1 | 1 | 1 at every corner | startup | met |
+| model_f90 | at most 3 % | 0.44 % | 0.45 % (sf) | model | met |
+| thd_stretch | at most -46 dBc | -43.8 dBc | -39.5 dBc (sf) | thd | stretch, missed |
+| noise stretch rows | at most 120 uVrms | 293.7 uVrms | 337.2 uVrms (ss, 85 C) | noise | stretch, missed |
+
+The project adds five rows of its own, which the same run judges.
+
+| Row | Limit | tt | Worst (where) | Bench | Status |
+|---|---|---|---|---|---|
+| headroom of every current source, mirror and pair | at least 50 mV | -116 mV (85 C) | -269 mV (fs, -20 C) | headroom | missed |
+| cmfb_dc_gain | at least 30 dB | 32.4 dB | 4.2 dB (fs) | cmfb | missed at ff and fs |
+| power_corners | at most 2.64 mW | 1.43 mW | 2.18 mW (ff) | power | met |
+| common_mode_f90 | at most 6 % | 4.69 % (-20 C, 1.08 V) | 6.57 % (ss, 85 C, 1.08 V) | ac | missed at ss |
+| common_mode_flatness | at most 0.4 dB | 0.63 dB (-20 C, 1.32 V) | 1.22 dB (ss, 85 C, 1.08 V) | ac | missed |
+
+At tt the trim settles on FCODE 15 and RCODE 7, and both sections' 90-degree frequencies read 4.991 MHz. The corners trim from FCODE 7 (ff) to 25 (ss) and RCODE 3 (ss) to 11 (ff). The tap's flat gain is -12.5 dB and the buffer's lag 1.21 degrees at 5 MHz (ac bench, tt).
+
+## 7 Rows not yet met
+
+The rows below stand in `signoff/pending`, each with its best figure and at least three recorded attempts in the design notes.
+
+| Row | Best figure | Cause |
+|---|---|---|
+| thd | -39.5 dBc at sf, -20 C, 1.08 V | cold, the M1 pair's overdrive falls under the constant-gm bias, and at a section gain of 0.5 its third harmonic rises against the fundamental |
+| noise_typical | 293.7 uVrms at tt | the shared Mx well is an AC ground, so each section's flat gain is 0.5 and section 2 is referred through section 1's loss |
+| noise_slow_hot | 337.2 uVrms at ss, 85 C, 1.08 V | as noise_typical |
+| headroom | -269 mV at fs, -20 C, 1.08 V | the loop's well driver and mirror leave saturation where the well runs out of range, and hot at 1.08 V the M1 tail keeps -76 mV |
+| cmfb_dc_gain | 4.2 dB at fs, -20 C, 1.08 V | the loop sits at an end of the well's range there |
+| common_mode_f90 | 6.57 % at ss, 85 C, 1.08 V | the centred trim leaves the low side no room once the M1 tail leaves saturation at VCM + 30 mV |
+| common_mode_flatness | 1.22 dB at ss, 85 C, 1.08 V | the well setting moves Mx's body effect, so a 30 mV common-mode step changes the section gain |
+
+## 8 Section model
+
+The section model (`retlag/model.py`) solves the three node equations of one section, at the sensor's G node, the output and the mirror, with the parameters of Retlag Architecture, section 3.1 and the corrections of the allpass paper's section 4 (gmb2, Cgd1 and Co). The model bench takes every parameter from the operating point of section 1 in the tap at the codes of reset (FCODE 16, RCODE 8), on the extracted netlist, and compares the model with section 1's own AC response in the same run. Its agreement at each corner is given below (`signoff sim signoff/retlag.toml model --corner X`).
+
+| Corner | f90 model | f90 transistors | Error | Flat gain model / transistors | Noise model / transistors |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 5.127 MHz | 5.104 MHz | 0.44 % | 0.5005 / 0.5002 | 273 / 287 uVrms |
+| ss, 1.08 V, -20 C | 4.817 MHz | 4.796 MHz | 0.44 % | 0.5544 / 0.5541 | 219 / 253 uVrms |
+| ff, 1.32 V, 85 C | 5.559 MHz | 5.534 MHz | 0.44 % | 0.5126 / 0.5119 | 279 / 289 uVrms |
+| sf, 1.08 V, -20 C | 4.998 MHz | 4.976 MHz | 0.45 % | 0.5199 / 0.5196 | 239 / 258 uVrms |
+| fs, 1.08 V, -20 C | 5.098 MHz | 5.077 MHz | 0.42 % | 0.4875 / 0.4871 | 260 / 277 uVrms |
+
+The model's noise refers section 1's own output noise through the model's gain and counts section 2 alike. It leaves out the buffer, which gives the rest of the transistors' figure. These noise figures are at the codes of reset, not the trimmed codes of the noise rows.
