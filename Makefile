@@ -61,3 +61,26 @@ lock:
 
 clean:
 	rm -rf build .pytest_cache
+
+# Datasheet plots, each from its own runs with both sections extracted. signoff
+# sim also exits 1 when a row is missed, as thd is at sf, so exit code 1 is let
+# through and doc/plots.py refuses any run that did not finish.
+.PHONY: datasheet
+
+DATASHEET  := build/datasheet
+AMPLITUDES := 0.025,0.035,0.05,0.07,0.1
+
+datasheet: layout
+	$(SIGNOFF) sim signoff/retlag.toml ac --corner tt,ss,ff,sf,fs --samples 0 -j 2 \
+		--at vdd=1.2 --at temp=-20,0,27,55,85 --out $(DATASHEET)/ac || test $$? -eq 1
+	$(SIGNOFF) sim signoff/retlag.toml thd --corner tt,sf --samples 0 -j 2 \
+		--at amplitude=$(AMPLITUDES) --out $(DATASHEET)/thd || test $$? -eq 1
+	$(SIGNOFF) sim signoff/retlag.toml noise model --corner tt --samples 0 -j 2 \
+		--at temp=27 --out $(DATASHEET)/noise || test $$? -eq 1
+	$(PYTHON) doc/plots.py $(DATASHEET)
+
+# Long model records, each written into its own part of doc/records.md
+.PHONY: record-yield record-temperature record-noise
+
+record-yield record-temperature record-noise: record-%: layout
+	PYTHONPATH=. SIGNOFF=$(SIGNOFF) $(PYTHON) bench/records.py $*

@@ -2,6 +2,7 @@
 # tapbench.py - trimmed command benches of the tap
 # ============================================================================
 
+import os
 import sys
 
 import numpy as np
@@ -99,11 +100,27 @@ THD_PERIODS = 12
 THD_MEASURED = 4
 
 
+def thd_amplitude():
+    """Differential peak of the tone, from --at amplitude=VALUES where swept."""
+    text = os.environ.get("SIGNOFF_AMPLITUDE")
+    if text is None:
+        return THD_AMPLITUDE
+    try:
+        amplitude = float(text)
+    except ValueError:
+        amplitude = 0.0
+    if not 0 < amplitude < float("inf"):
+        sys.exit(f"SIGNOFF_AMPLITUDE must be a positive peak in volts, not {text!r}")
+    report("amplitude_v", amplitude)
+    return amplitude
+
+
 def thd():
     run = conditions()
+    amplitude = thd_amplitude()
     codes = trimmed(run)
     stop = THD_PERIODS / THD_HZ
-    stimulus = f"sin(0 {THD_AMPLITUDE} {THD_HZ:g})"
+    stimulus = f"sin(0 {amplitude} {THD_HZ:g})"
     analyses = [
         f"tran 0.5n {stop:g} 0 0.5n",
         "let vout = v(outp) - v(outn)",

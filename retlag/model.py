@@ -170,17 +170,25 @@ def flatness_db(sections, low=FLAT_LOW_HZ, high=FLAT_HIGH_HZ, points=200):
 # Mismatch
 # ---------------------------------------------------------------------------
 
+def f90_sensitivity(section, *names, step=1e-4):
+    """d ln f90 / d ln x, with every named parameter scaled by x together."""
+    up = replace(section, **{name: getattr(section, name) * (1 + step) for name in names})
+    down = replace(section, **{name: getattr(section, name) * (1 - step) for name in names})
+    return math.log(f90_hz(up) / f90_hz(down)) / math.log((1 + step) / (1 - step))
+
+
 def f90_sigma_pct(section, i02, current_sigmas, share_gm2=0.5):
     """Sigma of f90 of one section, in percent, from the currents at the output.
 
     I02 is the difference of the sink currents and every other current at the
-    output node, so each current's own sigma lands on I02 whole. gm2 moves as
-    I02 to the power share_gm2 (0.5 in strong inversion, 1 in weak), and f90
-    follows gm2 + gmb2 + g_o with gmb2 in proportion to gm2.
+    output node, so each current's own sigma lands on I02 whole. gm2 and gmb2
+    move as I02 to the power share_gm2 (0.5 in strong inversion, 1 in weak).
+    M1's current is held by its tail, so gm1 stays, and f90 follows gm2 by the
+    model's own sensitivity: the pole rises with gm2 while the zero, at
+    (gm1 - a_x gm2) / Ca, falls, and with gm1 = 2 gm2 the two nearly cancel.
     """
     sigma_i02 = math.sqrt(sum(sigma ** 2 for sigma in current_sigmas))
-    moving = section.gm2 + section.gmb2
-    return 100 * share_gm2 * (sigma_i02 / i02) * moving / (moving + section.g_o)
+    return 100 * abs(f90_sensitivity(section, "gm2", "gmb2")) * share_gm2 * sigma_i02 / i02
 
 
 def difference_sigma_pct(sigma_pct):

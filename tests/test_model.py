@@ -140,19 +140,35 @@ def test_mirror_pole():
 # Mismatch, from a hand sum
 # ---------------------------------------------------------------------------
 
+def test_f90_follows_the_geometric_mean_of_pole_and_zero():
+    # With Ca = Cb = C' and tau = 0, f90 = sqrt((gm1 - gm2)(gm2 + gmb2 + g_o)) / (2 pi C')
+    section = ideal(gm1=3 * GM2, g_o=33e-6)
+    expected = math.sqrt(2 * GM2 * (GM2 + 33e-6)) / (2 * math.pi * 2 * CAP)
+    assert model.f90_hz(section) == pytest.approx(expected, rel=1e-9)
+
+
 def test_mismatch_from_hand_sum():
     # Three currents at the output with sigmas 0.3, 0.4 and 1.2 uA root-sum to
-    # 1.3 uA on 36 uA of I02: 3.611 %, half of it on gm2 in strong inversion.
-    section = ideal()
+    # 1.3 uA on 36 uA of I02, half of it on gm2 in strong inversion. With
+    # gm1 = 3 gm2, f90 goes as sqrt(gm2 (gm1 - gm2)), so d ln f90 / d ln gm2 is
+    # 0.5 (1 - 1/2) = 0.25: 0.25 * 0.5 * 1.3 / 36 = 0.4514 %.
+    section = ideal(gm1=3 * GM2)
+    assert model.f90_sensitivity(section, "gm2", "gmb2") == pytest.approx(0.25, rel=1e-6)
     sigma = model.f90_sigma_pct(section, 36e-6, [0.3e-6, 0.4e-6, 1.2e-6])
-    assert sigma == pytest.approx(0.5 * 1.3 / 36 * 100, rel=1e-12)
-    assert sigma == pytest.approx(1.8056, rel=1e-4)
-    assert model.difference_sigma_pct(sigma) == pytest.approx(2.5534, rel=1e-4)
+    assert sigma == pytest.approx(0.25 * 0.5 * 1.3 / 36 * 100, rel=1e-6)
+    assert sigma == pytest.approx(0.45139, rel=1e-4)
+    assert model.difference_sigma_pct(sigma) == pytest.approx(0.63836, rel=1e-4)
 
 
-def test_output_conductance_dilutes_mismatch():
-    sigma = model.f90_sigma_pct(ideal(g_o=33e-6), 36e-6, [1.3e-6])
-    assert sigma == pytest.approx(1.8056 * 330 / 363, rel=1e-4)
+def test_output_conductance_in_the_sensitivity():
+    # g_o of 33 uS: 0.5 (330/363 - 330/660) = 0.20455, so 0.36932 % by hand
+    sigma = model.f90_sigma_pct(ideal(gm1=3 * GM2, g_o=33e-6), 36e-6, [1.3e-6])
+    assert sigma == pytest.approx(0.36932, rel=1e-4)
+
+
+def test_balanced_section_hardly_moves_with_gm2():
+    # gm1 = 2 gm2: the pole and the zero move apart equally
+    assert abs(model.f90_sensitivity(ideal(), "gm2")) < 1e-6
 
 
 # ---------------------------------------------------------------------------

@@ -18,7 +18,7 @@ The common-mode loop moves the shared n-well of the two Mx followers. Its range 
 
 ## 2 Setting up and running
 
-The project needs the tools of the `chip` machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and netgen, Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`), GNU make, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends SIGNOFF OPEN.
+The project needs the tools of the `chip` machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and netgen, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module (`requirements.txt`), GNU make, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends SIGNOFF OPEN.
 
 Two commands do all the set-up and checking on a fresh machine:
 
@@ -27,7 +27,7 @@ make tap      # draws the section, trims and characterises the tap at typical
 make check    # pytest, the kit-rule scripts on the drawn section, then signoff run on each configuration
 ```
 
-`make layout` writes `build/layout/section.gds`, and `make rules` measures LU.b and the wide-metal spacing on it with `layout/kitrules.py`. `signoff/section.toml` checks the drawn section alone (DRC, LVS, extraction and one row), and `signoff/retlag.toml` judges every row of the specification with both sections extracted. Three planted faults in tests/faults are patches that signoff applies to a copy of the project. The section's configuration must refuse a K copy wired to the wrong output in the layout (by LVS) and the common-mode loop's pair inputs swapped in both views (by its common-mode row), and the tap's configuration must refuse the negative half's K copy drawn 12 um wide in both views (by model_f90). `make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section` and `make sensor`; their results stand in the design review findings, section 4 (One-off runs). The whole sign-off of the tap took 33 minutes on 8 cores (1992 s in its spec check), longer than the 30 minutes that CI aims at, because each section is simulated from its extracted netlist of about 400 devices.
+`make layout` writes `build/layout/section.gds`, and `make rules` measures LU.b and the wide-metal spacing on it with `layout/kitrules.py`. `signoff/section.toml` checks the drawn section alone (DRC, LVS, extraction and one row), and `signoff/retlag.toml` judges every row of the specification with both sections extracted. Three planted faults in tests/faults are patches that signoff applies to a copy of the project. The section's configuration must refuse a K copy wired to the wrong output in the layout (by LVS) and the common-mode loop's pair inputs swapped in both views (by its common-mode row), and the tap's configuration must refuse the negative half's K copy drawn 12 um wide in both views (by model_f90). `make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section` and `make sensor`; their results stand in the design review findings, section 4 (One-off runs). `make datasheet` reruns the benches behind the datasheet's plots and draws them, and `make record-yield`, `make record-temperature` and `make record-noise` make the model's long records in `doc/records.md`; none of these is part of CI. The whole sign-off of the tap took 33 minutes on 8 cores (1992 s in its spec check), longer than the 30 minutes that CI aims at, because each section is simulated from its extracted netlist of about 400 devices.
 
 ## 3 Layout of the repository
 
@@ -36,9 +36,9 @@ Each block is one hand-written SPICE subcircuit, and the benches are plain ngspi
 | Path | Content |
 |---|---|
 | cells/ | bias, freq_dac, ratio_dac, allpass, cmfb, section (allpass with its cmfb, the drawn cell), buffer and the top retlag_tap |
-| layout/ | the klayout.db script of the section, the kit-rule scripts and the script of the layout PNG |
+| layout/ | the klayout.db script of the section and the kit-rule scripts |
 | retlag/ | the trim procedure (`trim.py`), the benches' measurements (`measure.py`), the section model (`model.py`) and its parameters from a run's operating point (`blockrun.py`) |
-| bench/ | `tapbench.py` and `tapsim.py` (trimmed benches), `modelbench.py` (the section model against the transistors) and the decks offset, cmfb, startup, headroom, sensor, section and section_op |
+| bench/ | `tapbench.py` and `tapsim.py` (trimmed benches), `modelbench.py` (the section model against the transistors), `records.py` (the model's long records) and the decks offset, cmfb, startup, headroom, sensor, section and section_op |
 | signoff/ | the two configurations, the copy of the locked limits and the pending list |
 | tests/ | pytest cases of the trim procedure, the measurements, the section model, its block-run reader and the kit-rule scripts; drawn rule cases and a reduced section netlist in tests/cases, the planted faults in tests/faults |
-| doc/ | the design review table, the notes on design failures and the layout PNG |
+| doc/ | the datasheet with its plots and their generator (`plots.py`), the model records, the design review table and the notes on design failures |

@@ -139,3 +139,33 @@ The section model (`retlag/model.py`) solves the three node equations of one sec
 | fs, 1.08 V, -20 C | 5.098 MHz | 5.077 MHz | 0.42 % | 0.4875 / 0.4871 | 260 / 277 uVrms |
 
 The model's noise refers section 1's own output noise through the model's gain and counts section 2 alike. It leaves out the buffer, which gives the rest of the transistors' figure. These noise figures are at the codes of reset, not the trimmed codes of the noise rows.
+
+## 9 Typical curves
+
+The plots below are drawn by `doc/plots.py` from the runs that `make datasheet` makes, with both sections extracted. Each names its bench and corner in its caption.
+
+The tap's response after trim at tt is shown below. Each section turns 90 degrees at 5 MHz and the tap 180 degrees, with a flat gain of -12.5 dB.
+
+![Tap magnitude and phase after trim at tt](tap_response.png)
+
+Each section's 90-degree frequency with the codes held from the trim at 27 C is shown below, at 1.2 V and each process. It stays within 4.91 and 5.22 MHz from -20 to 85 C, against the f90_drift limit of 4.7 to 5.3 MHz.
+
+![f90 against temperature at each process](f90_temperature.png)
+
+The input-referred noise density at tt is shown below, for the trimmed tap (noise bench) and at the codes of reset for the tap and the section model (model bench).
+
+![Input-referred noise density at tt](noise_density.png)
+
+THD at 2 MHz against the input amplitude is shown below at tt and at the THD row's worst corner. It rises about 12 dB for each doubling of the amplitude, so it is third-order, and at the nominal 50 mV peak it is -43.8 dBc at tt and -39.5 dBc at sf, -20 C, 1.08 V.
+
+![THD against input amplitude](thd_amplitude.png)
+
+The codes that the trim chooses at each process are shown below. FCODE runs from 7 (ff) to 25 (ss) and RCODE from 3 (ss) to 11 (ff), inside both ranges.
+
+![Trimmed codes at each process](trim_codes.png)
+
+## 10 Layout
+
+The section with its common-mode loop is drawn by `layout/section.py` in 197.5 um by 289.9 um and placed twice. It passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/section.toml`).
+
+![Drawn section](section_layout.png)
