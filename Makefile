@@ -77,7 +77,7 @@ datasheet: layout
 		--at amplitude=$(AMPLITUDES) --out $(DATASHEET)/thd || test $$? -eq 1
 	$(SIGNOFF) sim signoff/retlag.toml noise model --corner tt --samples 0 -j 2 \
 		--at temp=27 --out $(DATASHEET)/noise || test $$? -eq 1
-	$(PYTHON) doc/plots.py $(DATASHEET)
+	PYTHONPATH=. $(PYTHON) doc/plots.py $(DATASHEET)
 
 # Long model records, each written into its own part of doc/records.md
 .PHONY: record-yield record-temperature record-noise

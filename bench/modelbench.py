@@ -20,28 +20,12 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def sections(netlist, deck):
-    """Both sections of the tap, each as the nets its ports meet and its devices."""
-    top = TOP.read_text()
-    model_name, nets = blockrun.instance_nets(deck, None, "xdut", {}, "")
-    tap_ports = [port.lower() for port in blockrun.subcircuits(top)[model_name][0]]
-    if len(tap_ports) != len(nets):
-        raise blockrun.BlockRunError("the deck's xdut does not match the top cell's ports")
-    outer = dict(zip(tap_ports, nets))
-    section_ports = [port.lower() for port in blockrun.subcircuits(netlist)["section"][0]]
-    found = []
-    for instance in ("xsec1", "xsec2"):
-        _, nets = blockrun.instance_nets(top, "retlag_tap", instance, outer, "xdut")
-        ports = dict(zip(section_ports, nets))
-        found.append((ports, blockrun.flatten(netlist, "section", ports, f"xdut.{instance}")))
-    return found
-
-
 def main():
     run = conditions()
     deck = fixture(run, RESET_FCODE, RESET_RCODE)
     try:
-        (ports1, elements1), (ports2, elements2) = sections(run["netlist"].read_text(), deck)
+        (ports1, elements1), (ports2, elements2) = blockrun.tap_sections(run["netlist"].read_text(), deck,
+                                                                         TOP.read_text())
         probe = blockrun.Half(elements1, ports1, {})
 
         # Section 1's P half, section 2's positive input
@@ -117,39 +101,29 @@ def noise(run, section, elements, ports):
                 return label
         return "elsewhere"
 
-    frequency = columns[:, names.index("frequency")]
-    total = columns[:, names.index("onoise_spectrum")]
-    band_power = measure.integrated_uvrms(frequency, total) ** 2 * 1e-12
-    shares = measure.generator_shares(names, columns, group)
-    own_power = band_power * (1 - shares.get("elsewhere", 0.0))
+    # Section 1's own generators, frequency by frequency
+    try:
+        frequency = columns[:, names.index("frequency")]
+        own = [index for index in measure.generators(names) if group(names[index]) != "elsewhere"]
+        shares = measure.generator_shares(names, columns, group)
+    except ValueError as error:
+        raise SimulationError(f"section_noise.raw: {error}") from None
+    own_density = np.sqrt(np.sum(columns[:, own] ** 2, axis=1))
+    own_power = (1e-6 * measure.integrated_uvrms(frequency, own_density)) ** 2
     gain = model.flat_gain(section, FLAT_HZ)
 
     tap_frequency, (tap_density,) = table(run["folder"] / "tap_noise.dat", 1)
     report("noise_model_uvrms", model.input_noise_uvrms([own_power, own_power], [gain, gain]))
     report("noise_transistors_uvrms", measure.integrated_uvrms(tap_frequency, tap_density))
+    for label, share in sorted(shares.items(), key=lambda item: -item[1]):
+        report(f"noise_share_{label}", share)
 
-    # Input-referred density of both sections through the model's own
-    # response, beside the transistors' density of the whole tap
-    own_density = total * np.sqrt(np.clip(1 - elsewhere_fraction(names, columns, group), 0, 1))
+    # Both sections through the model's own response, beside the whole tap
     T = np.abs(model.transfer(section, frequency))
     density = own_density * np.sqrt(1 / T ** 2 + 1 / T ** 4)
     np.savetxt(run["folder"] / "noise_density.dat",
                np.column_stack([frequency, density, np.interp(frequency, tap_frequency, tap_density)]),
                header="frequency_hz model_v_per_rthz transistors_v_per_rthz")
-    for label, share in sorted(shares.items(), key=lambda item: -item[1]):
-        report(f"noise_share_{label}", share)
-
-
-def elsewhere_fraction(names, columns, group):
-    """Share, frequency by frequency, of the section output's noise power
-    that comes from devices outside section 1."""
-    total = columns[:, names.index("onoise_spectrum")] ** 2
-    stems = {"_".join(parts[:cut]) for parts in (name.split("_") for name in names)
-             for cut in range(1, len(parts))}
-    outside = sum(columns[:, index] ** 2 for index, name in enumerate(names)
-                  if name.startswith("onoise_") and name != "onoise_spectrum" and name not in stems
-                  and group(name) == "elsewhere")
-    return outside / total
 
 
 if __name__ == "__main__":

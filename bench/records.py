@@ -15,7 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from retlag import blockrun, model
+from retlag import blockrun, model, runs
+from retlag.trim import FCODE_TOP, PHASE_HZ
 
 ROOT      = Path(__file__).resolve().parent.parent
 CONFIG    = "signoff/retlag.toml"
@@ -29,8 +30,6 @@ CORES     = 2
 PROCESSES    = ["tt", "ss", "ff", "sf", "fs"]
 TEMPERATURES = [-20, 0, 27, 55, 85]
 
-TARGET_HZ   = 5e6
-FCODE_TOP   = 31
 K_OVER_Q    = 8.617333e-5        # V/K
 
 PARTS         = 1000
@@ -91,53 +90,29 @@ class Simulation:
         self.folder.with_suffix(".log").write_text(done.stdout + done.stderr)
         self.returncode = done.returncode
 
-    def runs(self, bench):
-        """(corner, temp, vdd) to the run folder of each condition that signoff ran."""
-        found = {}
-        for header in sorted((self.folder / "spec" / bench).glob("*/header.spice")):
-            text = header.read_text()
-            corner = text.split()[1]
-            temp = float(re.search(r"(?m)^\.temp\s+(\S+)", text)[1])
-            vdd = float(re.search(r"(?m)^\.param\s+vdd=(\S+)", text)[1])
-            found[corner, round(temp, 3), round(vdd, 3)] = header.parent
-        return found
-
-
-def figures(folder, wanted):
-    """Every 'name = value' that a command bench printed, as lists; each
-    wanted name must be there."""
-    log = folder / "command.log"
-    if not log.is_file():
-        raise RecordError(f"{folder.name}: the bench left no command.log")
-    text = log.read_text()
-    found = {}
-    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text):
-        try:
-            found.setdefault(name, []).append(float(value))
-        except ValueError:
-            pass
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        last = next((line for line in reversed(text.splitlines()) if line.strip()), "an empty log")
-        raise RecordError(f"{folder.parent.name} {folder.name}: no {missing[0]} printed; the log ends with {last.strip()!r}")
-    return found
-
 
 def collect(simulation, bench, points, wanted):
-    """Figures of every point, or RecordError naming each point that failed."""
-    runs = simulation.runs(bench)
-    results, failures = {}, []
-    for point in points:
-        key = (point[0], round(point[1], 3), round(point[2], 3))
-        if key not in runs:
-            failures.append(f"{bench} at {label(point)}: no run folder")
-            continue
-        try:
-            results[point] = (runs[key], figures(runs[key], wanted))
-        except RecordError as error:
-            failures.append(f"{bench} at {label(point)}: {error}")
+    """(run folder, figures) of every point, each wanted figure printed, or
+    RecordError naming what failed."""
+    failures = []
     if simulation.returncode not in (0, 1):
-        failures.insert(0, f"signoff sim exited with {simulation.returncode}")
+        failures.append(f"signoff sim exited with {simulation.returncode}")
+    try:
+        found = {(run.corner, round(run.temp, 3), round(run.vdd, 3)): run
+                 for run in runs.sweep(simulation.folder, bench)}
+    except runs.RunError as error:
+        failures.append(str(error))
+        found = {}
+    results = {}
+    for point in points if found else []:
+        run = found.get((point[0], round(point[1], 3), round(point[2], 3)))
+        missing = [name for name in wanted if run is not None and name not in run.figures]
+        if run is None:
+            failures.append(f"{bench} at {label(point)}: no run folder")
+        elif missing:
+            failures.append(f"{bench} at {label(point)}: no {missing[0]} printed")
+        else:
+            results[point] = (run.folder, run.figures)
     if failures:
         log = simulation.folder.with_suffix(".log")
         lines = [line.strip() for line in log.read_text().splitlines() if line.strip()] if log.is_file() else []
@@ -209,7 +184,7 @@ def printed_section(values):
     return section
 
 
-def phase_slope_deg(section, frequency=TARGET_HZ):
+def phase_slope_deg(section, frequency=PHASE_HZ):
     """Phase of one section per unit of ln f at the frequency, in degrees."""
     step = 1e-3
     low, high = model.transfer(section, [frequency * (1 - step), frequency * (1 + step)])
@@ -246,26 +221,6 @@ def kit_mismatch():
     return constants
 
 
-def instance_parameters(cells, element, depth):
-    """w, l and m of one transistor, by its instance path in the netlist."""
-    def line(cell, name):
-        for words in cells[cell][1]:
-            if words[0].lower() == name:
-                return words
-        raise RecordError(f"no instance {name} in {cell}, on the way to {element.path}")
-
-    names = element.path.split(".")[depth:]
-    cell = "section"
-    for name in names[:-1]:
-        cell = [word for word in line(cell, name)[1:] if "=" not in word][-1].lower()
-    values = {key.lower(): value for key, value in
-              (word.split("=", 1) for word in line(cell, names[-1]) if "=" in word)}
-    if "w" not in values or "l" not in values:
-        raise RecordError(f"{element.path} has no w or no l in the netlist")
-    return (blockrun.spice_number(values["w"]), blockrun.spice_number(values["l"]),
-            float(values.get("m", 1)))
-
-
 def inversion_share(gm, gmb, current, temp):
     """d ln gm / d ln I from the EKV interpolation at the printed gm/Id, with
     the slope factor n = 1 + gmb / gm."""
@@ -291,13 +246,7 @@ class OutputNode:
     def __init__(self, folder, constants, temp):
         deck = (folder / "section.sp").read_text()
         netlist = Path(re.findall(r"(?m)^\.include\s+(\S+)", deck)[1]).read_text()
-        top = TOP.read_text()
-        tap, nets = blockrun.instance_nets(deck, None, "xdut", {}, "")
-        outer = dict(zip([port.lower() for port in blockrun.subcircuits(top)[tap][0]], nets))
-        _, nets = blockrun.instance_nets(top, "retlag_tap", "xsec1", outer, "xdut")
-        cells = blockrun.subcircuits(netlist)
-        ports = dict(zip([port.lower() for port in cells["section"][0]], nets))
-        elements = blockrun.flatten(netlist, "section", ports, "xdut.xsec1")
+        (ports, elements), _ = blockrun.tap_sections(netlist, deck, TOP.read_text())
         probe = blockrun.Half(elements, ports, {})
         own = [e for e in elements if e.kind in ("nmos", "pmos") and probe.p_side(e)]
         values = blockrun.read_printed((folder / "section.log").read_text(), blockrun.requests(own))
@@ -310,7 +259,8 @@ class OutputNode:
         self.current, self.vt_sigma, self.beta_sigma = {}, {}, {}
         for role, devices in self.devices.items():
             for element in devices:
-                w, l, m = instance_parameters(cells, element, 2)
+                m, l = element.multiplier, element.length
+                w = element.width / m
                 kit = constants[element.kind]
                 area = math.sqrt(m * w * l * 1e12)
                 self.current[element.path] = abs(blockrun.value(values, element, "ids"))
@@ -414,7 +364,7 @@ def trimmed_yield(node, section, trim, rng):
     code = trim["fcode"] + shift
     binned = (code < 0) | (code > FCODE_TOP)
     final = np.log(trim["f90_hz"]) + untrimmed + (shift * per_code)[:, None]
-    error = 100 * np.abs(np.exp(final) / TARGET_HZ - 1)
+    error = 100 * np.abs(np.exp(final) / PHASE_HZ - 1)
     meets = ~binned & (error.max(axis=1) <= trim["limit"])
 
     return {"section_sigma": 100 * untrimmed.std(),
@@ -586,13 +536,7 @@ def record_noise():
             found = collect(simulation, "model", [(corner, temp, vdd)],
                             ["noise_model_uvrms", "noise_transistors_uvrms"])
             folder, values = found[corner, temp, vdd]
-            density = folder / "noise_density.dat"
-            if not density.is_file():
-                raise RecordError(f"{label((corner, temp, vdd))}: noise_density.dat was not written")
-            data = np.loadtxt(density, ndmin=2)
-            if data.shape[1] != 3 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-                raise RecordError(f"{label((corner, temp, vdd))}: noise_density.dat holds {data.shape} values")
-            results[corner, temp, vdd] = (values, data)
+            results[corner, temp, vdd] = (values, runs.table(folder / "noise_density.dat", 3))
     except (RecordError, OSError, ValueError) as error:
         publish("noise", failure(command, simulations, time.monotonic() - started, at, error))
         return 1

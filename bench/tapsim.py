@@ -7,8 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
+from retlag import runs
 from retlag import trim as trimming
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -133,14 +132,11 @@ def printed(output, name):
 
 
 def table(path, columns):
-    """Reads a wrdata file into one array a column; ngspice repeats the scale column."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path.name} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise SimulationError(f"{path.name} holds {data.shape} values, not {columns} column pairs")
-    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+    """Reads a wrdata file into one array a column."""
+    try:
+        return runs.wrdata(path, columns)
+    except runs.RunError as error:
+        raise SimulationError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------

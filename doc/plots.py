@@ -4,7 +4,6 @@
 
 import io
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -18,6 +17,8 @@ import matplotlib.image as image
 import matplotlib.pyplot as plt
 import matplotlib.ticker as ticker
 import numpy as np
+
+from retlag.runs import RunError, shown, sweep, table, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
@@ -40,9 +41,6 @@ DPI          = 100
 LAYOUT_WIDTH = 600
 COLOURS      = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green", "fs": "tab:purple"}
 
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-
-
 class PlotError(Exception):
     pass
 
@@ -51,95 +49,12 @@ class PlotError(Exception):
 # Runs
 # ============================================================================
 
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror or error}") from None
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
-class Run:
-    """One run folder of signoff sim: its conditions and the figures its bench printed."""
-
-    def __init__(self, folder):
-        self.folder = folder
-        header = read_text(folder / "header.spice")
-        process = re.search(r"cornerMOSlv\.lib mos_(\w+)", header)
-        temp = re.search(r"(?m)^\.temp\s+(\S+)", header)
-        params = dict(re.findall(r"(?m)^\.param\s+(\w+)=(\S+)", header))
-        if not header.startswith("* ") or process is None or temp is None or "vdd" not in params:
-            raise PlotError(f"{shown(folder)}/header.spice does not give the corner, process, temperature and supply")
-        self.corner = header.split()[1]
-        self.process = process[1]
-        try:
-            self.temp = float(temp[1])
-            self.params = {name: float(value) for name, value in params.items()}
-        except ValueError:
-            raise PlotError(f"{shown(folder)}/header.spice holds a condition that is not a number") from None
-        self.vdd = self.params["vdd"]
-
-        # A finished bench prints figures only, and a stopped one ends with its error
-        self.figures = {}
-        lines = [line.strip() for line in read_text(folder / "command.log").splitlines() if line.strip()]
-        for line in lines:
-            match = FIGURE_LINE.match(line)
-            try:
-                value = float(match[2]) if match else None
-            except ValueError:
-                value = None
-            if value is None or not np.isfinite(value):
-                raise PlotError(f"{shown(folder)} did not finish: {lines[-1]}")
-            self.figures.setdefault(match[1], []).append(value)
-        if not self.figures:
-            raise PlotError(f"{shown(folder)} did not finish: its bench printed nothing")
-
-        netlist = read_text(folder / "cells.spice")
-        self.extracted = re.search(r"(?m)^\* section, extracted", netlist) is not None
-
-    def figure(self, name):
-        values = self.figures.get(name, [])
-        if len(values) != 1:
-            found = "no value" if not values else f"{len(values)} values"
-            raise PlotError(f"{shown(self.folder)} printed {found} for {name}")
-        return values[0]
-
-    def where(self):
-        return f"{self.corner}, {self.vdd:g} V, {self.temp:g} C"
-
-
-def sweep(folder, bench):
-    """Every run of one bench under an --out folder of signoff sim."""
-    runs_folder = folder / "spec" / bench
-    if not runs_folder.is_dir():
-        raise PlotError(f"{shown(runs_folder)} is missing; run make datasheet first")
-    runs = [Run(path) for path in sorted(runs_folder.iterdir()) if path.is_dir()]
-    if not runs:
-        raise PlotError(f"{shown(runs_folder)} holds no runs")
-    return runs
-
-
 def only(runs, what, **conditions):
     found = [run for run in runs if all(np.isclose(getattr(run, name), value) if isinstance(value, float)
                                         else getattr(run, name) == value for name, value in conditions.items())]
     if len(found) != 1:
         raise PlotError(f"{len(found)} runs match {what}, not one")
     return found[0]
-
-
-def columns(path, count):
-    """Vectors of a wrdata file, which writes the scale before every vector."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise PlotError(f"cannot read {shown(path)}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * count or not np.all(np.isfinite(data)):
-        raise PlotError(f"{shown(path)} holds {data.shape} values, not {count} finite vectors")
-    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
 def sections(runs):
@@ -184,7 +99,7 @@ def lag_deg(response):
 def read_response(folder):
     runs = sweep(folder / "ac", "ac")
     run = only(runs, "tt at 1.2 V and 27 C", corner="tt", vdd=TRIM_VDD, temp=TRIM_TEMP)
-    frequency, vectors = columns(run.folder / "ac.dat", 8)
+    frequency, vectors = wrdata(run.folder / "ac.dat", 8)
     first, second, tap = (vectors[index] + 1j * vectors[index + 1] for index in (0, 2, 4))
     return {"run": run, "frequency": frequency, "responses": (("tap", tap), ("section 1", first), ("section 2", second)),
             "sections": sections([run])}
@@ -271,25 +186,10 @@ def draw_drift(data):
 def read_noise(folder):
     runs_folder = folder / "noise"
     run = only(sweep(runs_folder, "noise"), "tt at 1.2 V and 27 C", corner="tt", vdd=TRIM_VDD, temp=TRIM_TEMP)
-    frequency, (density,) = columns(run.folder / "noise.dat", 1)
-    data = {"run": run, "frequency": frequency, "density": density, "model": None, "sections": sections([run]),
-            "folder": runs_folder}
-
-    # The model bench is optional, but once run it must have finished
-    if (runs_folder / "spec" / "model").exists():
-        model = only(sweep(runs_folder, "model"), "model at tt", corner="tt", vdd=TRIM_VDD, temp=TRIM_TEMP)
-        path = model.folder / "noise_density.dat"
-        try:
-            table = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise PlotError(f"cannot read {shown(path)}: {error}") from None
-        if table.shape[0] < 2 or table.shape[1] != 3 or not np.all(np.isfinite(table)):
-            raise PlotError(f"{shown(path)} holds {table.shape} values, not three finite columns")
-        data["model"] = {"run": model, "table": table}
-        data["sections"] = sections([run, model])
-    else:
-        print(f"plots.py: {shown(runs_folder)} has no model run, so the noise plot shows the noise bench alone")
-    return data
+    frequency, (density,) = wrdata(run.folder / "noise.dat", 1)
+    model = only(sweep(runs_folder, "model"), "model at tt", corner="tt", vdd=TRIM_VDD, temp=TRIM_TEMP)
+    return {"run": run, "frequency": frequency, "density": density, "sections": sections([run, model]),
+            "model": {"run": model, "table": table(model.folder / "noise_density.dat", 3)}, "folder": runs_folder}
 
 
 def draw_noise(data):
@@ -299,20 +199,16 @@ def draw_noise(data):
                  label=f"{NOISE_BAND[0] / 1e6:g} to {NOISE_BAND[1] / 1e6:g} MHz, integrated")
     axes.loglog(data["frequency"] / 1e6, data["density"] * 1e9, color="black", linewidth=1.6,
                 label=f"tap, trimmed, {run.figure('vin_uvrms'):.0f} uVrms")
-    source = "noise bench"
-    if data["model"]:
-        model, table = data["model"]["run"], data["model"]["table"]
-        codes = "reset codes"
-        axes.loglog(table[:, 0] / 1e6, table[:, 2] * 1e9, color="tab:blue", linewidth=1.0, linestyle=":",
-                    label=f"tap, {codes}, {model.figure('noise_transistors_uvrms'):.0f} uVrms")
-        axes.loglog(table[:, 0] / 1e6, table[:, 1] * 1e9, color="tab:red", linewidth=1.0, linestyle="--",
-                    label=f"section model, {codes}, {model.figure('noise_model_uvrms'):.0f} uVrms")
-        source = "noise and model benches"
+    model, density = data["model"]["run"], data["model"]["table"]
+    axes.loglog(density[:, 0] / 1e6, density[:, 2] * 1e9, color="tab:blue", linewidth=1.0, linestyle=":",
+                label=f"tap, reset codes, {model.figure('noise_transistors_uvrms'):.0f} uVrms")
+    axes.loglog(density[:, 0] / 1e6, density[:, 1] * 1e9, color="tab:red", linewidth=1.0, linestyle="--",
+                label=f"section model, reset codes, {model.figure('noise_model_uvrms'):.0f} uVrms")
     axes.yaxis.set_major_locator(ticker.LogLocator(subs=(1, 2, 5)))
     plain(axes.xaxis)
     plain(axes.yaxis)
     dress(axes, "frequency (MHz)", "input-referred noise (nV/rtHz)", "Input-referred noise density", grid="both")
-    caption(figure, f"{source} at {run.where()}, {data['sections']} ({shown(data['folder'])})")
+    caption(figure, f"noise and model benches at {run.where()}, {data['sections']} ({shown(data['folder'])})")
     return figure
 
 
@@ -455,7 +351,7 @@ def main():
     # Every run is read before any PNG is written, to avoid a mixed set
     try:
         found = [(name, draw, read(folder)) for name, read, draw in PLOTS]
-    except PlotError as error:
+    except (PlotError, RunError) as error:
         sys.exit(f"plots.py: {error}")
 
     for name, draw, data in found:

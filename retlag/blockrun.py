@@ -59,7 +59,9 @@ class Element:
     kind:   str                 # nmos, pmos, res or cap
     path:   str                 # instance path below the section, lower case
     nets:   tuple               # d g s b for a transistor, 1 2 for the others
-    width:  float = 0.0         # total width of a transistor, fingers included
+    width:  float = 0.0         # total width of a transistor, fingers and multiplier included
+    length: float = 0.0         # a transistor's length
+    multiplier: float = 1.0     # a transistor's m
     value:  float = 0.0         # a capacitor's value
 
 
@@ -127,10 +129,12 @@ def flatten(text, top, ports, prefix):
             model, nets = positional[-1].lower(), tuple(inner(net) for net in positional[:-1])
             if model in MOS_MODELS:
                 values = _parameters(words)
-                if len(nets) != 4 or "w" not in values:
+                if len(nets) != 4 or "w" not in values or "l" not in values:
                     raise BlockRunError(f"unreadable transistor {' '.join(words)!r}")
-                width = spice_number(values["w"]) * float(values.get("m", 1))
-                elements.append(Element(MOS_MODELS[model], local, nets, width=width))
+                multiplier = float(values.get("m", 1))
+                elements.append(Element(MOS_MODELS[model], local, nets,
+                                        width=spice_number(values["w"]) * multiplier,
+                                        length=spice_number(values["l"]), multiplier=multiplier))
             elif model in RESISTOR_MODELS:
                 elements.append(Element("res", local, nets[:2]))
             elif model in cells:
@@ -165,6 +169,30 @@ def instance_nets(text, cell, instance, outer, prefix):
             name = lambda net: outer[net] if net in ports else (f"{prefix}.{net}" if prefix else net)
             return model, [name(net) for net in nets]
     raise BlockRunError(f"no instance {instance} in {cell or 'the deck'}")
+
+
+def tap_sections(netlist, deck, top):
+    """Both sections of the tap that a deck instances as xdut, each as the
+    nets its ports meet and its devices. netlist holds the section cell and
+    top the tap's."""
+    model_name, nets = instance_nets(deck, None, "xdut", {}, "")
+    cells = subcircuits(top)
+    if model_name not in cells:
+        raise BlockRunError(f"the deck's xdut instances {model_name}, which the top cell file lacks")
+    tap_ports = [port.lower() for port in cells[model_name][0]]
+    if len(tap_ports) != len(nets):
+        raise BlockRunError("the deck's xdut does not match the top cell's ports")
+    outer = dict(zip(tap_ports, nets))
+    sections = subcircuits(netlist)
+    if "section" not in sections:
+        raise BlockRunError("the netlist holds no .subckt section")
+    section_ports = [port.lower() for port in sections["section"][0]]
+    found = []
+    for instance in ("xsec1", "xsec2"):
+        _, nets = instance_nets(top, model_name, instance, outer, "xdut")
+        ports = dict(zip(section_ports, nets))
+        found.append((ports, flatten(netlist, "section", ports, f"xdut.{instance}")))
+    return found
 
 
 def section_signals(ports):
@@ -244,7 +272,10 @@ class Half:
         extraction draws about half the fingers the other way round.
         """
         d, g, s, b = element.nets
-        vd, vs = (self.values.get(f"v({net})", 0.0) for net in (d, s))
+        missing = [net for net in (d, s) if net != "0" and f"v({net})" not in self.values]
+        if missing:
+            raise BlockRunError(f"no voltage of {missing[0]} was printed, so {element.path} cannot be oriented")
+        vd, vs = (0.0 if net == "0" else self.values[f"v({net})"] for net in (d, s))
         swapped = vs > vd if element.kind == "nmos" else vs < vd
         return (s, g, d, b) if swapped else (d, g, s, b)
 

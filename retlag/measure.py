@@ -186,31 +186,35 @@ def read_ascii_raw(text):
     return names, table[:, 1:]
 
 
-def generator_shares(names, values, group, low=0.5e6, high=10e6):
-    """Share of the output noise power in the band of each group of generators.
+def generators(names):
+    """Indices of the noise generators among the vectors of a noise plot.
 
-    The generators are the onoise_ vectors that no other vector extends by a
-    suffix, since ngspice also writes a device's own total beside them. A name
-    that appears twice counts twice.
+    They are the onoise_ vectors that no other vector extends by a suffix,
+    since ngspice also writes a device's own total beside them.
     """
+    stems = {"_".join(parts[:cut]) for parts in (name.split("_") for name in names)
+             for cut in range(1, len(parts))}
+    found = [index for index, name in enumerate(names)
+             if name.startswith("onoise_") and name != "onoise_spectrum" and name not in stems]
+    if not found:
+        raise ValueError("no noise generator vectors")
+    return found
+
+
+def generator_shares(names, values, group, low=0.5e6, high=10e6):
+    """Share of the output noise power in the band of each group of
+    generators. A name that appears twice counts twice."""
     names = list(names)
     if "frequency" not in names or "onoise_spectrum" not in names:
         raise ValueError("no frequency or onoise_spectrum vector")
     frequency = values[:, names.index("frequency")]
     total = values[:, names.index("onoise_spectrum")]
 
-    stems = {"_".join(parts[:cut]) for parts in (name.split("_") for name in names)
-             for cut in range(1, len(parts))}
-    generators = [index for index, name in enumerate(names)
-                  if name.startswith("onoise_") and name != "onoise_spectrum" and name not in stems]
-    if not generators:
-        raise ValueError("no noise generator vectors")
-
     band_total = integrated_uvrms(frequency, total, low, high) ** 2
     if band_total <= 0:
         raise ValueError("onoise_spectrum is zero over the band")
     shares = {}
-    for index in generators:
+    for index in generators(names):
         power = integrated_uvrms(frequency, values[:, index], low, high) ** 2
         label = group(names[index])
         shares[label] = shares.get(label, 0.0) + power / band_total

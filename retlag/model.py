@@ -18,8 +18,8 @@
 # on its gate, so the two differ by a few percent (C_out = C unless given).
 #
 # T(s) = v_o / v_i. With g_g, Cg and Cgx at zero, C_out = C and the mirror
-# pole far off,
-# the output equation closes into the floating admittance of the sensor,
+# pole far off, the output equation closes into the floating admittance of
+# the sensor,
 #
 #     Y(s) = (gm2 + s (K_eff + 1) C) / (1 + s tau),    tau = C / gm_x
 #
@@ -66,7 +66,7 @@ class Section:
     C_out: float = None   # the floating capacitor as the output sees it; C if None
 
     @property
-    def Cz(self):
+    def C_output_side(self):
         return self.C if self.C_out is None else self.C_out
 
     @property
@@ -110,13 +110,15 @@ def transfer(section, frequency):
     K = numpy.atleast_1d(mirror_gain(section, flat))
     r_x = 1 / section.gm_x
     p = section
+    C, C_side = p.C, p.C_output_side
     response = numpy.empty(flat.shape, dtype=complex)
     for index, (sk, Kk) in enumerate(zip(s, K)):
-        #              v_g                                      v_o                                                    i_x
+        output = p.gm2 + sk * C_side + p.gmb2 + p.g_o + sk * (p.Co + p.Cgd1)
+        #        v_g                                    v_o          i_x
         matrix = numpy.array([
-            [-1,                                            0,                                                      r_x],
-            [p.g_g + sk * (p.Cg + p.C + p.Cgx),             -sk * p.C,                                              1],
-            [p.gm2 + sk * p.Cz,                             -(p.gm2 + sk * p.Cz + p.gmb2 + p.g_o + sk * (p.Co + p.Cgd1)), -Kk],
+            [-1,                                     0,           r_x],
+            [p.g_g + sk * (p.Cg + C + p.Cgx),        -sk * C,     1],
+            [p.gm2 + sk * C_side,                    -output,     -Kk],
         ], dtype=complex)
         drive = numpy.array([-p.a_x, sk * p.Cgx, p.gm1 - sk * p.Cgd1], dtype=complex)
         response[index] = numpy.linalg.solve(matrix, drive)[1]

@@ -73,6 +73,8 @@ def test_flatten_names_devices_below_the_instance():
     found = {element.path: element for element in elements()}
     assert found["xsec.x1"].kind == "pmos"
     assert found["xsec.x1"].nets == ("outp", "inp", "xsec.tail", "xsec.tail")
+    assert found["xsec.x1"].width == pytest.approx(40e-6)
+    assert found["xsec.x1"].length == pytest.approx(1e-6)
     assert found["xsec.x11"].nets == ("outp", "xsec.mid")
     assert found["xsec.c1"].value == pytest.approx(0.1e-12)
     assert blockrun.osdi_name(found["xsec.x2"]) == "n.xsec.x2.nsg13_lv_nmos"
@@ -180,6 +182,7 @@ def test_value_that_is_not_finite_fails():
 @pytest.mark.parametrize("text, message", [
     (".subckt allpass A B\n.ends\n", "no .subckt section"),
     (NETLIST.replace("sg13_lv_pmos w=40u  l=1u   ng=8\nx2", "sg13_lv_pmos l=1u ng=8\nx2"), "unreadable transistor"),
+    (NETLIST.replace("sg13_lv_pmos w=40u  l=1u   ng=8\nx2", "sg13_lv_pmos w=40u ng=8\nx2"), "unreadable transistor"),
     (NETLIST.replace("x5   GP    IBF   VDD   VDD   sg13_lv_pmos", "x5   GP    IBF   VDD   VDD   nokit_pmos"),
      "neither a device nor a cell"),
 ])
@@ -191,6 +194,13 @@ def test_unreadable_netlist_fails(text, message):
 def test_port_without_a_net_fails():
     with pytest.raises(BlockRunError, match="no net is given"):
         blockrun.flatten(NETLIST, "section", {key: value for key, value in PORTS.items() if key != "dp"}, PREFIX)
+
+
+def test_device_without_its_voltages_fails():
+    probe = half()
+    probe.values = {name: value for name, value in probe.values.items() if name != "v(dp)"}
+    with pytest.raises(BlockRunError, match="cannot be oriented"):
+        blockrun.section_parameters(probe)
 
 
 def test_section_without_a_copy_fails():

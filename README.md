@@ -12,7 +12,7 @@ The datasheet, `doc/datasheet.md`, gives the block diagram and ports, and every 
 
 Of the specification's binding rows, f90_trimmed, f90_drift, flatness, trim_yield, offset_sigma, power, function_typical, function_corners, cmfb_phase_margin, bias_startup and model_f90 are met at every corner. THD is missed at sf and ss, -20 C, 1.08 V (-39.5 dBc against -40 dBc), and both noise rows are missed (293.7 uVrms at tt against 200 uVrms). Of the project's own rows, power_corners is met, and headroom, cmfb_dc_gain, common_mode_f90 and common_mode_flatness are missed at some corners. `signoff/pending` lists each missed row with its best figure, and the notes under doc/notes give the attempts.
 
-The model bench (`bench/modelbench.py`) builds the section model of `retlag/model.py` from the operating point of section 1 in the tap at the codes of reset, reading every transistor of its positive half by its terminal nets in the extracted netlist, and compares the model's 90-degree frequency with section 1's own AC response from the same run. The model lies 0.42 to 0.45 % above the transistors at all five corners.
+The model bench (`bench/modelbench.py`) builds the section model of `retlag/model.py` from the operating point of section 1 in the tap at the codes of reset, reading every transistor of its positive half by its terminal nets in the extracted netlist, and compares the model's 90-degree frequency with section 1's own AC response from the same run. The model lies 0.42 to 0.45 % above the transistors at all five corners (model bench in the whole run at 548af78).
 
 The common-mode loop moves the shared n-well of the two Mx followers. Its range does not cover every corner: the well needs about -0.52 V against the Mx source at fs, -20 C and +0.29 V at sf, 85 C, 1.32 V (sensor bench, schematic), and the loop loses its gain at those ends. The same well costs each follower about 17 % of its gain, which keeps each section near a flat gain of 0.5 and the noise over its limit.
 
@@ -27,7 +27,7 @@ make tap      # draws the section, trims and characterises the tap at typical
 make check    # pytest, the kit-rule scripts on the drawn section, then signoff run on each configuration
 ```
 
-`make layout` writes `build/layout/section.gds`, and `make rules` measures LU.b and the wide-metal spacing on it with `layout/kitrules.py`. `signoff/section.toml` checks the drawn section alone (DRC, LVS, extraction and one row), and `signoff/retlag.toml` judges every row of the specification with both sections extracted. Three planted faults in tests/faults are patches that signoff applies to a copy of the project. The section's configuration must refuse a K copy wired to the wrong output in the layout (by LVS) and the common-mode loop's pair inputs swapped in both views (by its common-mode row), and the tap's configuration must refuse the negative half's K copy drawn 12 um wide in both views (by model_f90). `make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section` and `make sensor`; their results stand in the design review findings, section 4 (One-off runs). `make datasheet` reruns the benches behind the datasheet's plots and draws them, and `make record-yield`, `make record-temperature` and `make record-noise` make the model's long records in `doc/records.md`; none of these is part of CI. The whole sign-off of the tap took 33 minutes on 8 cores (1992 s in its spec check), longer than the 30 minutes that CI aims at, because each section is simulated from its extracted netlist of about 400 devices.
+`make layout` writes `build/layout/section.gds`, and `make rules` measures LU.b and the wide-metal spacing on it with `layout/kitrules.py`. `signoff/section.toml` checks the drawn section alone (DRC, LVS, extraction and one row), and `signoff/retlag.toml` judges every row of the specification with both sections extracted. Three planted faults in tests/faults are patches that signoff applies to a copy of the project. The section's configuration must refuse a K copy wired to the wrong output in the layout (by LVS) and the common-mode loop's pair inputs swapped in both views (by its common-mode row), and the tap's configuration must refuse the negative half's K copy drawn 12 um wide in both views (by model_f90). `make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section` and `make sensor`; their results stand in the design review findings, section 4 (One-off runs). `make datasheet` reruns the benches behind the datasheet's plots and draws them, and `make record-yield`, `make record-temperature` and `make record-noise` make the model's long records in `doc/records.md`; none of these is part of CI. CI took 2124 s on 8 cores at 548af78 (2020 s in the tap's spec check), longer than the 30 minutes that it aims at, because each section is simulated from its extracted netlist of about 400 devices.
 
 ## 3 Layout of the repository
 

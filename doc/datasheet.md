@@ -50,13 +50,13 @@ The benches hold the macro to the conditions in the table below. Every figure of
 
 ## 4 Integration notes
 
-VCM is 0.264 V at tt, 27 C (startup bench). The preceding stage must set its output common mode from VCM and must draw no DC current from it. Each section's loop holds its output common mode to its own input common mode, so an input common mode up to 30 mV off VCM is followed through the tap. The output common mode sits one follower gate-source voltage above section 2's, near 0.8 V.
+VCM is 0.264 V at tt, 27 C, and 0.216 to 0.331 V over the corners (startup bench, whole run at 548af78). The preceding stage must set its output common mode from VCM and must draw no DC current from it. Each section's loop holds its output common mode to its own input common mode, so an input common mode up to 30 mV off VCM is followed through the tap. The output common mode sits one follower gate-source voltage above section 2's, near 0.8 V.
 
 The outputs are source followers at 120 uA a side, sized for the 1 pF sampling load and its 30 fF of wire. The trim takes off a buffer lag of 1.2 degrees, the lag with this load, so a heavier load moves the tap's phase by its extra lag.
 
 The code pins are static. They must be held at the trimmed codes from the channel's register before the tap is used.
 
-At power-up the bias block starts by itself. With the supply and the code pins ramped from zero in 1 us or 200 us, the reference current settles within 25 % and VCM within 50 mV of their operating points at every corner (startup bench), and the tap bench measures its phase from 38 to 40 us after a 1 us ramp.
+At power-up the bias block starts by itself. With the supply and the code pins ramped from zero in 1 us or 200 us, the reference current settles within 25 % and VCM within 50 mV of their operating points at every corner (startup bench, whole run at 548af78), and the tap bench measures its phase from 38 to 40 us after a 1 us ramp.
 
 ## 5 Trim procedure
 
@@ -79,7 +79,7 @@ The procedure takes at most 20 measurements, 14 at tt. It raises `TrimError`, an
 
 ## 6 Electrical characteristics
 
-The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml`) at commit a011dbe, with both sections drawn, extracted by Magic (capacitance only) and simulated from that netlist, and the bias, DACs and buffer on their schematics. The typical figure is the tt corner of the bench named, and the worst figure is the worst over every corner and condition of the row. The model_f90 row comes from the model bench, run alone at each corner on the extracted section at the commit that added it.
+The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml`, in CI at commit 548af78), with both sections drawn, extracted by Magic (capacitance only) and simulated from that netlist, and the bias, DACs and buffer on their schematics. The typical figure is the tt corner of the bench named, and the worst figure is the worst over every corner and condition of the row.
 
 | Row | Limit | tt | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
@@ -128,7 +128,7 @@ The rows below stand in `signoff/pending`, each with its best figure and at leas
 
 ## 8 Section model
 
-The section model (`retlag/model.py`) solves the three node equations of one section, at the sensor's G node, the output and the mirror, with the parameters of Retlag Architecture, section 3.1 and the corrections of the allpass paper's section 4 (gmb2, Cgd1 and Co). The model bench takes every parameter from the operating point of section 1 in the tap at the codes of reset (FCODE 16, RCODE 8), on the extracted netlist, and compares the model with section 1's own AC response in the same run. Its agreement at each corner is given below (`signoff sim signoff/retlag.toml model --corner X`).
+The section model (`retlag/model.py`) solves the three node equations of one section, at the sensor's G node, the output and the mirror, with the parameters of Retlag Architecture, section 3.1 and the corrections of the allpass paper's section 4 (gmb2, Cgd1 and Co). The model bench takes every parameter from the operating point of section 1 in the tap at the codes of reset (FCODE 16, RCODE 8), on the extracted netlist, and compares the model with section 1's own AC response in the same run. Its agreement at each corner is given below (`signoff sim signoff/retlag.toml model --corner X` at commit 811da0f; the whole run at 548af78 gave the same errors).
 
 | Corner | f90 model | f90 transistors | Error | Flat gain model / transistors | Noise model / transistors |
 |---|---|---|---|---|---|
