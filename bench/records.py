@@ -56,7 +56,9 @@ def commit():
                           capture_output=True, text=True)
     if head.returncode != 0:
         return "an unknown commit (git rev-parse failed)"
-    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    # The records' own document does not count, since each record rewrites it
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc/records.md"], cwd=ROOT,
+                           capture_output=True, text=True)
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
