@@ -29,7 +29,7 @@ The record rests on the assumptions below.
 
 <!-- record yield begin -->
 
-Made by `make record-yield` at commit 811da0f with uncommitted changes, which ran the command below in 163 s.
+Made by `make record-yield` at commit ad758d6, which ran the command below in 157 s.
 
     signoff sim signoff/retlag.toml model ac --corner ss,tt --samples 0 -j 2 --out build/records/yield --at vdd=1.2 --at temp=27
 
@@ -78,7 +78,7 @@ The model bench compares the model with section 1's own AC response in the same 
 
 <!-- record temperature begin -->
 
-Made by `make record-temperature` at commit 811da0f with uncommitted changes, which ran the command below in 236 s.
+Made by `make record-temperature` at commit ad758d6, which ran the command below in 234 s.
 
     signoff sim signoff/retlag.toml model --corner tt,ss,ff,sf,fs --samples 0 -j 2 --out build/records/temperature --at vdd=1.2 --at temp=-20,0,27,55,85
 
@@ -122,7 +122,7 @@ The model's density refers section 1's own output noise, generator by generator,
 
 <!-- record noise begin -->
 
-Made by `make record-noise` at commit 811da0f with uncommitted changes, which ran the commands below in 40 s.
+Made by `make record-noise` at commit ad758d6, which ran the commands below in 40 s.
 
     signoff sim signoff/retlag.toml model --corner tt --samples 0 -j 1 --out build/records/noise_tt
 
