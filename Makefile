@@ -44,10 +44,9 @@ section:
 	$(SIGNOFF) sim signoff/retlag.toml section --corner tt --schematic
 
 sensor:
-	@for corner in $(CORNERS); do \
-		$(SIGNOFF) sim signoff/retlag.toml sensor --corner $$corner --schematic \
-			--at vdd=1.08,1.32 --at temp=-20,85 || exit 1; \
-	done
+	$(SIGNOFF) sim signoff/retlag.toml sensor --schematic -j 2 \
+		--corner $(shell echo $(CORNERS) | tr " " ,) \
+		--at vdd=1.08,1.32 --at temp=-20,85 --out build/sensor
 
 neighbours: layout
 	$(SIGNOFF) sim signoff/retlag.toml neighbours --corner tt

@@ -92,13 +92,6 @@ def fixture(run, fcode, rcode, vdd=None, temp=None, supply=None, codes=None, sti
         f"xloadp outp 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}",
         f"xloadn outn 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}",
         "",
-        "* VCM starts near its power-up value for the operating point only. Without",
-        "* it, at ss, -20 C, 1.08 V with the input 30 mV low, gmin and source",
-        "* stepping fail and the transient fallback settles with VCM at 0.12 V and",
-        "* the buffer off, a state that a 1 us supply ramp of the same deck does",
-        "* not reach; the start-up bench judges the ramps from zero.",
-        ".nodeset v(vcm)=0.25",
-        "",
         ".option method=gear reltol=1e-4",
     ]
     return "\n".join(lines) + "\n"

@@ -38,8 +38,18 @@ XRS    degen     VSS       VSS                 rppd          w=0.5u    l=20.75u 
 * While the core is off, XMNP is off and pcasc floats up to VDD less one
 * diode, so XMS1 pulls ncasc and then ngate up. Running, pcasc sits at most
 * 0.39 V above ncasc (ff, -20 C, 1.32 V), which leaks under 10 nA.
+*
+* XMS1 alone started the core in about 25 us at ss, -20 C, 1.08 V, longer
+* than the 10 us of ngspice's transient operating point, which then stopped
+* half-started with VCM near 0.12 V. While XMSS sees no current on ngate, the
+* guard pulls pgate down, so the PMOS mirrors charge ncasc and the replica at
+* full strength and the core starts within 3.3 us at every corner. Running,
+* guard stays under 10 mV and XMSI leaks at most 5 nA into pgate.
 
 XMS1   ncasc     ncasc     pcasc     VDD       sg13_lv_pmos  w=0.3u    l=4u     ng=1    $ weak, nA leakage when running
+XMSU   guard     VSS       VDD       VDD       sg13_lv_pmos  w=0.3u    l=40u    ng=1    $ 0.15 to 0.42 uA pull-up
+XMSS   guard     ngate     VSS       VSS       sg13_lv_nmos  w=10u     l=4u     ng=2    $ XMN1 / 2, five times the pull-up
+XMSI   pgate     guard     VSS       VSS       sg13_lv_nmos  w=0.5u    l=2u     ng=1    $ a few uA into pgate while off
 
 * ----------------------------------------------------------------------------
 * Reference outputs

@@ -1,35 +1,41 @@
 * ============================================================================
-* cmfb.spice - section common-mode loop on the sensor well
+* cmfb.spice - section common-mode loop on the sensor wells
 * ============================================================================
 
-.subckt cmfb VDD VSS SIP SIN SOP SON WELL IBF
+.subckt cmfb VDD VSS SIP SIN SOP SON WP WN IBF
 
 * ----------------------------------------------------------------------------
 * Common-mode sense
 * ----------------------------------------------------------------------------
-xrip   SIP   CMIN  VSS rppd w=0.5u l=770u                  $ 400 kOhm, 2.5 uS on the node
-xrin   SIN   CMIN  VSS rppd w=0.5u l=770u                  $ 400 kOhm
-xrop   SOP   CMOUT VSS rppd w=0.5u l=770u                  $ 400 kOhm
-xron   SON   CMOUT VSS rppd w=0.5u l=770u                  $ 400 kOhm
+xrip   SIP   CMIN  VSS rppd  w=0.5u l=770u                      $ 400 kOhm, 2.5 uS on the node
+xrin   SIN   CMIN  VSS rppd  w=0.5u l=770u                      $ 400 kOhm
+xrop   SOP   CMOUT VSS rppd  w=0.5u l=770u                      $ 400 kOhm
+xron   SON   CMOUT VSS rppd  w=0.5u l=770u                      $ 400 kOhm
 
 * ----------------------------------------------------------------------------
 * Error amplifier
 * ----------------------------------------------------------------------------
 * The output side is the CMIN device, so ERR rises with the output common
-* mode and the second stage pulls WELL down.
+* mode and the driver pulls LEVEL down.
 xmct   CTAIL IBF   VDD   VDD   sg13_lv_pmos w=10u l=1u ng=2    $ 10 uA tail
 xmco   CMIR  CMOUT CTAIL CTAIL sg13_lv_pmos w=20u l=2u ng=4    $ weak inversion, long for gain
 xmci   ERR   CMIN  CTAIL CTAIL sg13_lv_pmos w=20u l=2u ng=4    $ matched to xmco
 xmli   CMIR  CMIR  VSS   VSS   sg13_lv_nmos w=4u  l=8u ng=1    $ mirror load, long for gain
 xmlo   ERR   CMIR  VSS   VSS   sg13_lv_nmos w=4u  l=8u ng=1    $ mirror load
-xmcc   VSS   ERR   VSS   VSS   sg13_lv_nmos w=100u l=10u ng=20 $ dominant pole, about 6 pF, crossover under the sense pole
 
 * ----------------------------------------------------------------------------
 * Well driver
 * ----------------------------------------------------------------------------
-* A resistor load lets WELL reach within a few tens of mV of VDD, which the
-* reverse-bias end of the range needs at 1.08 V.
-xmw    WELL  ERR   VSS   VSS   sg13_lv_nmos w=24u l=8u ng=6    $ six mirror units, ERR near CMIR at 15 uA
-xrw    VDD   WELL  VSS rppd w=0.5u l=96u                   $ 50 kOhm, WELL near 0.45 V at tt
+* The feed resistors and the bootstrap capacitors set the dominant pole near
+* 4 kHz, so the driver stays small and keeps ERR's pole above 1 MHz. A
+* resistor pull-up lets LEVEL reach within tens of mV of VDD.
+xmw    LEVEL ERR   VSS   VSS   sg13_lv_nmos w=6u  l=2u ng=2    $ small gate for a fast ERR node
+xrw    VDD   LEVEL VSS rppd  w=0.5u l=96u                      $ 50 kOhm pull-up
+
+* ----------------------------------------------------------------------------
+* Well feeds
+* ----------------------------------------------------------------------------
+xrfp   LEVEL WP    VSS rhigh w=0.5u l=1400u                     $ 4 MOhm, corner with the bootstrap near 4 kHz
+xrfn   LEVEL WN    VSS rhigh w=0.5u l=1400u                     $ matched to xrfp
 
 .ends cmfb

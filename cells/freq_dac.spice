@@ -7,16 +7,55 @@
 * ----------------------------------------------------------------------------
 * PMOS unit array
 * ----------------------------------------------------------------------------
-* One unit is a 1u/10u finger carrying I_REF/43. The input holds 43 units and
-* the output sum is 28 + FCODE units, so I_F = I_REF * (28 + FCODE) / 43.
+* One unit is a 1u/10u finger carrying I_REF/58. The input holds 58 units and
+* the output sum is 38 + FCODE units, so I_F = I_REF * (38 + FCODE) / 58.
+* The step is 1.5 % of f90 at tt, finer than the 2 % that the function row
+* needs, and FCODE 0 and 31 still leave codes spare at ff and ss.
 
-XMPI   IREF      IREF      VDD       VDD       sg13_lv_pmos  w=43u   l=10u    ng=43   $ 43 units, low Vsg keeps the port near 0.5 V
-XMPO   sum       IREF      VDD       VDD       sg13_lv_pmos  w=28u   l=10u    ng=28   $ offset, 28 units, f90 step under 2 % at code 0
+XMPI   IREF      IREF      VDD       VDD       sg13_lv_pmos  w=58u   l=10u    ng=58   $ 58 units, low Vsg keeps the port above 0.5 V
+XMPO   sum       IREF      VDD       VDD       sg13_lv_pmos  w=38u   l=10u    ng=38   $ offset, 38 units, f90 step under 2 % at code 0
 XMP0   bit0      IREF      VDD       VDD       sg13_lv_pmos  w=1u    l=10u    ng=1    $ 1 unit
 XMP1   bit1      IREF      VDD       VDD       sg13_lv_pmos  w=2u    l=10u    ng=2    $ 2 units
 XMP2   bit2      IREF      VDD       VDD       sg13_lv_pmos  w=4u    l=10u    ng=4    $ 4 units
 XMP3   bit3      IREF      VDD       VDD       sg13_lv_pmos  w=8u    l=10u    ng=8    $ 8 units
 XMP4   bit4      IREF      VDD       VDD       sg13_lv_pmos  w=16u   l=10u    ng=16   $ 16 units
+
+* ----------------------------------------------------------------------------
+* Ratio reference
+* ----------------------------------------------------------------------------
+* IFR comes from a second unit array fed from I_MIX, a mix of I_REF and a
+* Vgs/R current that falls about 0.13 %/K, so I01 still scales with FCODE but
+* rises about 0.48 %/K at tt instead of 0.54 %/K, and gm1 tracks gm2.
+* The slope is set by NC, the number of the 16 mix units that XMQC takes from
+* Vgs/R (XMQA takes the other 16 - NC from I_REF). Each unit moved lowers the
+* slope by about 0.04 %/K. The tap's f90 drift was 6.6 % at NC = 3 and 2.7
+* to 3.8 % at NC = 1 to 2, because f90 moves about as much as gm1 does.
+* XRQ makes one Vgs/R unit equal to I_REF/58 at tt, 27 C, so IFR is unchanged
+* there. Over process it moves by about +-1.5 % at 27 C, which the RCODE range
+* absorbs.
+
+* Vgs over rppd
+XMQP   slope_bias IREF       VDD       VDD       sg13_lv_pmos  w=5u    l=10u    ng=5    $ 5 units bias XMQ1
+XMQ1   slope_bias slope_vgs  VSS       VSS       sg13_lv_nmos  w=5u    l=5u     ng=1    $ weak inversion, Vgs 0.24 V at tt
+XMQ2   slope      slope_bias slope_vgs VSS       sg13_lv_nmos  w=10u   l=2u     ng=2    $ follower keeps 77 mV margin cold
+XRQ    slope_vgs  VSS        VSS                 rppd          w=0.5u  l=346.5u         $ 8 units of Vgs/R at tt, 27 C
+XMQD   slope      slope      VDD       VDD       sg13_lv_pmos  w=8u    l=10u    ng=8    $ 8 units
+
+* mix of I_REF and Vgs/R
+XMQA   mix        IREF       VDD       VDD       sg13_lv_pmos  w=14.5u l=10u    ng=14   $ NA = 14.5 units of I_REF
+XMQC   mix        slope      VDD       VDD       sg13_lv_pmos  w=1.5u  l=10u    ng=1    $ NC = 1.5 units of Vgs/R, the slope knob
+XMQN   mix        mix        VSS       VSS       sg13_lv_nmos  w=20u   l=6u     ng=4    $ 16 units, near the output sink density
+XMQB   mix_sink   mix        VSS       VSS       sg13_lv_nmos  w=20u   l=6u     ng=4    $ matches XMQN
+XMQO   mix_ref    cascode    mix_sink  VSS       sg13_lv_nmos  w=15u   l=4u     ng=3    $ cascode, 57 mV margin at ss hot
+XMRI   mix_ref    mix_ref    VDD       VDD       sg13_lv_pmos  w=16u   l=10u    ng=16   $ 16 units, unit current as in XMPI
+
+* second unit array
+XMRO   sum_ratio  mix_ref    VDD       VDD       sg13_lv_pmos  w=38u   l=10u    ng=38   $ offset, 38 units as XMPO
+XMR0   ratio0     mix_ref    VDD       VDD       sg13_lv_pmos  w=1u    l=10u    ng=1    $ 1 unit
+XMR1   ratio1     mix_ref    VDD       VDD       sg13_lv_pmos  w=2u    l=10u    ng=2    $ 2 units
+XMR2   ratio2     mix_ref    VDD       VDD       sg13_lv_pmos  w=4u    l=10u    ng=4    $ 4 units
+XMR3   ratio3     mix_ref    VDD       VDD       sg13_lv_pmos  w=8u    l=10u    ng=8    $ 8 units
+XMR4   ratio4     mix_ref    VDD       VDD       sg13_lv_pmos  w=16u   l=10u    ng=16   $ 16 units
 
 * ----------------------------------------------------------------------------
 * Code switches
@@ -48,6 +87,18 @@ XMS3N  bit3      FCODE3    sum       VSS       sg13_lv_nmos  w=4u    l=0.13u  ng
 XMS4P  bit4      fcode4_b  sum       VDD       sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ 0.5u per unit
 XMS4N  bit4      FCODE4    sum       VSS       sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ 0.5u per unit
 
+* transmission gates of the second array
+XMT0P  ratio0    fcode0_b  sum_ratio VDD       sg13_lv_pmos  w=0.5u  l=0.13u  ng=1    $ as XMS0P
+XMT0N  ratio0    FCODE0    sum_ratio VSS       sg13_lv_nmos  w=0.5u  l=0.13u  ng=1    $ as XMS0N
+XMT1P  ratio1    fcode1_b  sum_ratio VDD       sg13_lv_pmos  w=1u    l=0.13u  ng=1    $ as XMS1P
+XMT1N  ratio1    FCODE1    sum_ratio VSS       sg13_lv_nmos  w=1u    l=0.13u  ng=1    $ as XMS1N
+XMT2P  ratio2    fcode2_b  sum_ratio VDD       sg13_lv_pmos  w=2u    l=0.13u  ng=1    $ as XMS2P
+XMT2N  ratio2    FCODE2    sum_ratio VSS       sg13_lv_nmos  w=2u    l=0.13u  ng=1    $ as XMS2N
+XMT3P  ratio3    fcode3_b  sum_ratio VDD       sg13_lv_pmos  w=4u    l=0.13u  ng=1    $ as XMS3P
+XMT3N  ratio3    FCODE3    sum_ratio VSS       sg13_lv_nmos  w=4u    l=0.13u  ng=1    $ as XMS3N
+XMT4P  ratio4    fcode4_b  sum_ratio VDD       sg13_lv_pmos  w=8u    l=0.13u  ng=2    $ as XMS4P
+XMT4N  ratio4    FCODE4    sum_ratio VSS       sg13_lv_nmos  w=8u    l=0.13u  ng=2    $ as XMS4N
+
 * ----------------------------------------------------------------------------
 * Output mirror
 * ----------------------------------------------------------------------------
@@ -58,7 +109,8 @@ XMB1   sink1     sum       VSS       VSS       sg13_lv_nmos  w=50u   l=6u     ng
 XMO2   IF2       cascode   sink2     VSS       sg13_lv_nmos  w=50u   l=4u     ng=10   $ matches XMO1
 XMB2   sink2     sum       VSS       VSS       sg13_lv_nmos  w=50u   l=6u     ng=10   $ matches XMB1
 XMO3   IFR       cascode   sink3     VSS       sg13_lv_nmos  w=50u   l=4u     ng=10   $ matches XMO1
-XMB3   sink3     sum       VSS       VSS       sg13_lv_nmos  w=50u   l=6u     ng=10   $ matches XMB1
+XMB3   sink3     sum_ratio VSS       VSS       sg13_lv_nmos  w=50u   l=6u     ng=10   $ matches XMB1, from the second array
+XMNR   sum_ratio sum_ratio VSS       VSS       sg13_lv_nmos  w=50u   l=6u     ng=10   $ matches XMND
 
 * ----------------------------------------------------------------------------
 * Cascode bias
@@ -66,7 +118,7 @@ XMB3   sink3     sum       VSS       VSS       sg13_lv_nmos  w=50u   l=6u     ng
 * The stacked diodes run from a fixed 10 units, not from the code, so the sink
 * drains sit one diode Vgs above ground at every code.
 
-XMPH   cascode   IREF      VDD       VDD       sg13_lv_pmos  w=8u    l=10u    ng=8    $ 8 units, I_REF/5.4
+XMPH   cascode   IREF      VDD       VDD       sg13_lv_pmos  w=11u   l=10u    ng=11   $ 11 units, I_REF/5.3
 XMNH2  cascode   cascode   stack     VSS       sg13_lv_nmos  w=9.1u  l=4u     ng=2    $ XMO1 density at FCODE 15
 XMNH1  stack     stack     VSS       VSS       sg13_lv_nmos  w=9.1u  l=6u     ng=2    $ XMND density at FCODE 15
 

@@ -56,7 +56,7 @@ XMB2   sink2     sum       VSS       VSS       sg13_lv_nmos  w=50u    l=6u     n
 * ----------------------------------------------------------------------------
 
 XMPH   cascode   IF        VDD       VDD       sg13_lv_pmos  w=8u     l=10u    ng=8    $ 8 units, I_F/8
-XMNH2  cascode   cascode   stack     VSS       sg13_lv_nmos  w=6.25u  l=4u     ng=2    $ XMO1 density at RCODE 8
+XMNH2  cascode   cascode   stack     VSS       sg13_lv_nmos  w=5.5u   l=4u     ng=2    $ above XMO1 density, sinks keep 57 mV hot
 XMNH1  stack     stack     VSS       VSS       sg13_lv_nmos  w=6.25u  l=6u     ng=2    $ XMND density at RCODE 8
 
 .ends ratio_dac

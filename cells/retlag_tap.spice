@@ -15,12 +15,12 @@ xrdac  VDD VSS IFR RCODE0 RCODE1 RCODE2 RCODE3 IR1 IR2 ratio_dac
 * ----------------------------------------------------------------------------
 * Section 1
 * ----------------------------------------------------------------------------
-xsec1  VDD VSS INP INN S1P S1N G1P G1N D1P D1N W1 IF1 IR1 section
+xsec1  VDD VSS INP INN S1P S1N G1P G1N D1P D1N W1P W1N IF1 IR1 section
 
 * ----------------------------------------------------------------------------
 * Section 2
 * ----------------------------------------------------------------------------
-xsec2  VDD VSS S1P S1N S2P S2N G2P G2N D2P D2N W2 IF2 IR2 section
+xsec2  VDD VSS S1P S1N S2P S2N G2P G2N D2P D2N W2P W2N IF2 IR2 section
 
 * ----------------------------------------------------------------------------
 * Output buffer
@@ -47,5 +47,11 @@ cwrd   IREF_DAC VSS 20f
 cwrb   IREF_BUF VSS 40f
 cwop   OUTP     VSS 30f                                        $ 300 um to the pins
 cwon   OUTN     VSS 30f
+
+* Sensor well junctions to the substrate
+cjw1p  W1P      VSS 1.03p
+cjw1n  W1N      VSS 1.03p
+cjw2p  W2P      VSS 1.03p
+cjw2n  W2N      VSS 1.03p
 
 .ends retlag_tap

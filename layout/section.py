@@ -13,92 +13,111 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "section.gds")
 # ============================================================================
 # Device sizes
 # ============================================================================
-# The bulk of a PMOS is the n-well of its row (ROWS), and that of an NMOS and
-# of an rppd is the substrate at VSS. Finger width is w / ng, on the 5 nm grid.
+# Each device is placed in a well of its bulk net: a PMOS in the n-well of its
+# row (ROWS), an NMOS in the substrate at VSS or in an isolated p-well cell of
+# its own net, and a resistor over the substrate. Finger width is w / ng, on
+# the 5 nm grid.
 
-#           kind    drain    gate     source   w     l     ng
+#           kind    drain    gate     source   bulk     w      l     ng
 MOS = {
-    "xmbf":  ("pmos", "IBF",   "IBF",   "VDD",   10,   1,    2),
-    "xmbr":  ("pmos", "IBR",   "IBR",   "VDD",   32,   4,    4),
-    "xmfl":  ("pmos", "BIASN", "IBF",   "VDD",   20,   1,    4),
-    "xmrl":  ("pmos", "BIASM", "IBR",   "VDD",   32,   4,    4),
-    "xmnf":  ("nmos", "BIASN", "BIASN", "VSS",   32,   4,    8),
-    "xmnr":  ("nmos", "BIASM", "BIASM", "VSS",   16,   4,    4),
-    "xmt":   ("pmos", "TAIL",  "IBR",   "VDD",   272,  4,    34),
-    "xm1p":  ("pmos", "OUTP",  "INP",   "TAIL",  40,   1,    8),
-    "xm1n":  ("pmos", "OUTN",  "INN",   "TAIL",  40,   1,    8),
-    "xm2p":  ("nmos", "VDD",   "GP",    "OUTP",  16,   3,    4),
-    "xm2n":  ("nmos", "VDD",   "GN",    "OUTN",  16,   3,    4),
-    "xmcp":  ("nmos", "OUTP",  "GP",    "OUTP",  48,   10,   12),
-    "xmcn":  ("nmos", "OUTN",  "GN",    "OUTN",  48,   10,   12),
-    "xmxp":  ("pmos", "DP",    "INP",   "GP",    100,  0.5,  20),
-    "xmxn":  ("pmos", "DN",    "INN",   "GN",    100,  0.5,  20),
-    "xmgp":  ("pmos", "GP",    "IBF",   "VDD",   100,  1,    20),
-    "xmgn":  ("pmos", "GN",    "IBF",   "VDD",   100,  1,    20),
-    "xmrp":  ("nmos", "DP",    "BIASN", "VSS",   128,  4,    32),
-    "xmrn":  ("nmos", "DN",    "BIASN", "VSS",   128,  4,    32),
-    "xmdp":  ("nmos", "DP",    "DP",    "VSS",   16,   2,    4),
-    "xmdn":  ("nmos", "DN",    "DN",    "VSS",   16,   2,    4),
-    "xmkp":  ("nmos", "OUTP",  "DP",    "VSS",   16,   2,    4),
-    "xmkn":  ("nmos", "OUTN",  "DN",    "VSS",   16,   2,    4),
-    "xmsrp": ("nmos", "OUTP",  "BIASM", "VSS",   68,   4,    17),
-    "xmsrn": ("nmos", "OUTN",  "BIASM", "VSS",   68,   4,    17),
-    "xmsfp": ("nmos", "OUTP",  "BIASN", "VSS",   28,   4,    8),
-    "xmsfn": ("nmos", "OUTN",  "BIASN", "VSS",   28,   4,    8),
-    "xmct":  ("pmos", "CTAIL", "IBF",   "VDD",   10,   1,    2),
-    "xmco":  ("pmos", "CMIR",  "CMOUT", "CTAIL", 20,   2,    4),
-    "xmci":  ("pmos", "ERR",   "CMIN",  "CTAIL", 20,   2,    4),
-    "xmli":  ("nmos", "CMIR",  "CMIR",  "VSS",   4,    8,    1),
-    "xmlo":  ("nmos", "ERR",   "CMIR",  "VSS",   4,    8,    1),
-    "xmcc":  ("nmos", "VSS",   "ERR",   "VSS",   100,  10,   20),
-    "xmw":   ("nmos", "WELL",  "ERR",   "VSS",   24,   8,    6),
+    "xmbf":  ("pmos", "IBF",   "IBF",   "VDD",   "VDD",   10,    1,    2),
+    "xmbr":  ("pmos", "IBR",   "IBR",   "VDD",   "VDD",   288,   4,    36),
+    "xmfl":  ("pmos", "BIASN", "IBF",   "VDD",   "VDD",   20,    1,    4),
+    "xmrl":  ("pmos", "BIASM", "IBR",   "VDD",   "VDD",   288,   4,    36),
+    "xmnf":  ("nmos", "BIASN", "BIASN", "VSS",   "VSS",   16,    4,    4),
+    "xmnr":  ("nmos", "BIASM", "BIASM", "VSS",   "VSS",   16,    8,    2),
+    "xmt":   ("pmos", "TAIL",  "IBR",   "VDD",   "VDD",   2816,  4,    352),
+    "xm1p":  ("pmos", "OUTP",  "INP",   "TAIL",  "TAIL",  80,    1,    16),
+    "xm1n":  ("pmos", "OUTN",  "INN",   "TAIL",  "TAIL",  80,    1,    16),
+    "xm2p":  ("nmos", "VDD",   "GP",    "OUTP",  "OUTP",  20,    3,    4),
+    "xm2n":  ("nmos", "VDD",   "GN",    "OUTN",  "OUTN",  20,    3,    4),
+    "xmcp":  ("nmos", "OUTP",  "GP",    "OUTP",  "VSS",   54,    10,   12),
+    "xmcn":  ("nmos", "OUTN",  "GN",    "OUTN",  "VSS",   54,    10,   12),
+    "xmxp":  ("pmos", "DP",    "INP",   "GP",    "WP",    300,   0.5,  60),
+    "xmxn":  ("pmos", "DN",    "INN",   "GN",    "WN",    300,   0.5,  60),
+    "xmbp":  ("pmos", "WP",    "GP",    "WP",    "WP",    400,   10,   40),
+    "xmbn":  ("pmos", "WN",    "GN",    "WN",    "WN",    400,   10,   40),
+    "xmgp":  ("pmos", "GP",    "IBF",   "VDD",   "VDD",   100,   1,    20),
+    "xmgn":  ("pmos", "GN",    "IBF",   "VDD",   "VDD",   100,   1,    20),
+    "xmrp":  ("nmos", "DP",    "BIASN", "VSS",   "VSS",   56,    4,    14),
+    "xmrn":  ("nmos", "DN",    "BIASN", "VSS",   "VSS",   56,    4,    14),
+    "xmdp":  ("nmos", "DP",    "DP",    "VSS",   "VSS",   24,    2,    4),
+    "xmdn":  ("nmos", "DN",    "DN",    "VSS",   "VSS",   24,    2,    4),
+    "xmkp":  ("nmos", "OUTP",  "DP",    "VSS",   "VSS",   24,    2,    4),
+    "xmkn":  ("nmos", "OUTN",  "DN",    "VSS",   "VSS",   24,    2,    4),
+    "xmsrp": ("nmos", "OUTP",  "BIASM", "VSS",   "VSS",   72,    8,    9),
+    "xmsrn": ("nmos", "OUTN",  "BIASM", "VSS",   "VSS",   72,    8,    9),
+    "xmsfp": ("nmos", "OUTP",  "BIASN", "VSS",   "VSS",   12,    4,    3),
+    "xmsfn": ("nmos", "OUTN",  "BIASN", "VSS",   "VSS",   12,    4,    3),
+    "xmct":  ("pmos", "CTAIL", "IBF",   "VDD",   "VDD",   10,    1,    2),
+    "xmco":  ("pmos", "CMIR",  "CMOUT", "CTAIL", "CTAIL", 20,    2,    4),
+    "xmci":  ("pmos", "ERR",   "CMIN",  "CTAIL", "CTAIL", 20,    2,    4),
+    "xmli":  ("nmos", "CMIR",  "CMIR",  "VSS",   "VSS",   4,     8,    1),
+    "xmlo":  ("nmos", "ERR",   "CMIR",  "VSS",   "VSS",   4,     8,    1),
+    "xmw":   ("nmos", "LEVEL", "ERR",   "VSS",   "VSS",   6,     2,    2),
 }
 
-# rppd as straight segments joined in series by Metal1
-#            first   second  w (um) l (um) segments
+# Poly resistors as straight segments joined in series by Metal1
+#            kind     first   second  w (um) l (um) segments
 RES = {
-    "xrip":  ("INP",  "CMIN",  0.5,   770,   14),
-    "xrin":  ("INN",  "CMIN",  0.5,   770,   14),
-    "xrop":  ("OUTP", "CMOUT", 0.5,   770,   14),
-    "xron":  ("OUTN", "CMOUT", 0.5,   770,   14),
-    "xrw":   ("VDD",  "WELL",  0.5,   96,    2),
+    "xrip":  ("rppd",  "INP",   "CMIN",  0.5,   770,   14),
+    "xrin":  ("rppd",  "INN",   "CMIN",  0.5,   770,   14),
+    "xrop":  ("rppd",  "OUTP",  "CMOUT", 0.5,   770,   14),
+    "xron":  ("rppd",  "OUTN",  "CMOUT", 0.5,   770,   14),
+    "xrw":   ("rppd",  "VDD",   "LEVEL", 0.5,   96,    2),
+    "xrfp":  ("rhigh", "LEVEL", "WP",    0.5,   1400,  25),
+    "xrfn":  ("rhigh", "LEVEL", "WN",    0.5,   1400,  25),
 }
 
-PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "GP", "GN", "DP", "DN", "WELL", "IBF", "IBR"]
+PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "GP", "GN", "DP", "DN", "WP", "WN", "IBF", "IBR"]
 
 # ============================================================================
 # Floorplan
 # ============================================================================
-# Rows from the bottom up. A MOS row names its well net (None for NMOS) and its
-# units. A device's fingers are shared among its units in the order they
-# appear, and ("dummy", DEVICE, FINGERS) is a dummy of that device's finger
-# size with every terminal on the row's rail. A resistor row lists groups of
-# segments, and "dummy" is one segment tied to VSS.
+# Rows from the bottom up. A MOS row names its well net (None for the
+# substrate) and its units. A device's fingers are shared among its units in
+# the order they appear, and ("dummy", DEVICE, FINGERS) is a dummy of that
+# device's finger size with every terminal on the row's rail. A resistor row
+# lists groups of segments, and "dummy" is one segment tied to VSS. An "iso"
+# row lists cells, each an isolated p-well of one net holding its units, and
+# its dummies sit on that net. A "twin" row lists one n-well column on each
+# side of the axis, and the twin rows that follow it share those wells.
 
 D = "dummy"
 
 ROWS = [
     ("res", None, [[(D, "xrip"), "xrip", "xrop", "xron", "xrin", (D, "xrin")],
+                   [(D, "xrfp"), "xrfp", "xrfn", (D, "xrfn")],
                    ["xrw"]]),
     ("nmos", None, ["xmcp", "xmcn"]),
     ("nmos", None, ["xmcn", "xmcp"]),
-    ("nmos", None, [(D, "xmsrp", 1), "xmsrp", "xmsrn", "xmsrn", "xmsrp", (D, "xmsrp", 1)]),
-    ("nmos", None, [(D, "xmsrp", 1), "xmsrn", "xmsrp", "xmsrp", "xmsrn", (D, "xmsrp", 1)]),
-    ("nmos", None, [(D, "xmsfp", 1), "xmsfp", "xmsfn", "xmsfn", "xmsfp", (D, "xmsfp", 1)]),
-    ("nmos", None, [(D, "xmrp", 1), "xmrp", "xmrn", "xmrn", "xmrp", (D, "xmrp", 1)]),
-    ("nmos", None, [(D, "xmrp", 1), "xmrn", "xmrp", "xmrp", "xmrn", (D, "xmrp", 1)]),
-    ("nmos", None, [(D, "xm2p", 1), "xm2p", "xm2n", "xm2n", "xm2p", (D, "xm2p", 1)]),
-    ("nmos", None, [(D, "xm2p", 1), "xm2n", "xm2p", "xm2p", "xm2n", (D, "xm2p", 1)]),
+    ("nmos", None, [(D, "xmsfp", 1), "xmsfp", "xmsrp", "xmsrn", "xmsrp", "xmsrn", "xmsrp",
+                    "xmsrn", "xmsrp", "xmsrn", "xmsrp", "xmsfn", (D, "xmsfp", 1)]),
+    ("nmos", None, [(D, "xmsfp", 1), (D, "xmsfp", 1), "xmsrn", "xmsrp", "xmsrn", "xmsrp", "xmsrn",
+                    "xmsrp", "xmsrn", "xmsrp", "xmsrn", (D, "xmsfp", 1), (D, "xmsfp", 1)]),
+    ("nmos", None, [(D, "xmrp", 2), "xmrp", "xmrn", "xmrp", "xmrn", "xmrp", "xmrn", "xmrp", (D, "xmrp", 2)]),
+    ("nmos", None, [(D, "xmrp", 2), "xmrn", "xmrp", "xmrn", "xmrp", "xmrn", "xmrp", "xmrn", (D, "xmrp", 2)]),
     ("nmos", None, [(D, "xmdp", 1), "xmdp", "xmkp", "xmkp", "xmdp", (D, "xmdp", 1),
                     (D, "xmdn", 1), "xmdn", "xmkn", "xmkn", "xmdn", (D, "xmdn", 1)]),
-    ("nmos", None, ["xmnf", "xmnr", "xmli", "xmlo", "xmw", "xmcc"]),
-    ("nmos", None, ["xmcc", "xmcc", "xmcc"]),
-    ("pmos", "VDD", ["xmbf", "xmfl", "xmbr", "xmrl", "xmct"]),
+    ("nmos", None, ["xmnf", "xmnr", "xmli", "xmlo", "xmw"]),
+    ("iso", None, [("OUTP", [(D, "xm2p", 1), "xm2p"]), ("OUTN", ["xm2n", "xm2n"]),
+                   ("OUTP", ["xm2p", (D, "xm2p", 1)])]),
+    ("iso", None, [("OUTN", [(D, "xm2n", 1), "xm2n"]), ("OUTP", ["xm2p", "xm2p"]),
+                   ("OUTN", ["xm2n", (D, "xm2n", 1)])]),
+    ("pmos", "VDD", ["xmbf", "xmfl", "xmct"]),
+    ("pmos", "VDD", [(D, "xmbr", 1), "xmbr", "xmrl", "xmbr", "xmrl", (D, "xmbr", 1)]),
+    ("pmos", "VDD", [(D, "xmbr", 1), "xmrl", "xmbr", "xmrl", "xmbr", (D, "xmbr", 1)]),
     ("pmos", "VDD", [(D, "xmgp", 1), "xmgp", "xmgn", "xmgn", "xmgp", (D, "xmgp", 1)]),
+] + [
     ("pmos", "VDD", [(D, "xmt", 1), "xmt", "xmt", "xmt", "xmt", (D, "xmt", 1)]),
+] * 8 + [
     ("pmos", "TAIL", [(D, "xm1p", 2), "xm1p", "xm1n", "xm1n", "xm1p", (D, "xm1p", 2)]),
     ("pmos", "TAIL", [(D, "xm1p", 2), "xm1n", "xm1p", "xm1p", "xm1n", (D, "xm1p", 2)]),
-    ("pmos", "WELL", [(D, "xmxp", 3), "xmxp", "xmxn", "xmxn", "xmxp", (D, "xmxp", 3)]),
+    ("twin", None, [("WP", [(D, "xmxp", 3), "xmxp", "xmxp", (D, "xmxp", 3)]),
+                    ("WN", [(D, "xmxn", 3), "xmxn", "xmxn", (D, "xmxn", 3)])]),
+] + [
+    ("twin", None, [("WP", ["xmbp"]), ("WN", ["xmbn"])]),
+] * 4 + [
     ("pmos", "CTAIL", [(D, "xmco", 1), "xmco", "xmci", "xmci", "xmco", (D, "xmco", 1)]),
 ]
 
@@ -107,10 +126,10 @@ ROWS = [
 # ============================================================================
 
 GRID = 0.005
-AXIS_X = 110.0         # pair axis
+AXIS_X = 140.0         # pair axis
 UNIT_GAP = 1.2         # between transistor units
 GROUP_GAP = 3.0        # between resistor groups
-SEGMENT_PITCH = 1.2    # rppd segments
+SEGMENT_PITCH = 1.2    # resistor segments
 TRACK_PITCH = 0.6      # Metal2 tracks in a channel
 TRUNK_PITCH = 0.8      # Metal4 trunks
 TRUNK_X0 = 4.0
@@ -118,12 +137,18 @@ RAIL_HEIGHT = 0.5      # tie Activ
 WELL_MARGIN = 0.6      # NWell beyond its ring
 ROW_GAP_SAME = 0.6     # between rows inside one ring
 ROW_GAP_OTHER = 3.5    # between rings, more than NW.b1
+TRUNK_CLEARANCE = 2.0  # trunks to the nearest ring
+ISO_RING = 0.4         # n-well ring beyond its tie, inside
+ISO_TIE_GAP = 0.5      # p-well tie to n-well, more than nmosi.c
+ISO_WALL = 1.0         # n-well between two isolated cells
+TWIN_GAP = 3.5         # between the two sensor wells, more than NW.b1
 VIA = 0.19
 PAD = 0.29
 
 # GDS layers of the kit
 L = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "nSD": (7, 0),
+    "NWell": (31, 0), "nBuLay": (32, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "SalBlock": (28, 0), "EXTBlock": (111, 0),
@@ -213,7 +238,7 @@ def horizontal(level, y, x1, x2, width=PAD):
 
 class Unit:
     def __init__(self, device, fingers, nets):
-        kind, _, _, _, width, length, count = MOS[device]
+        kind, _, _, _, _, width, length, count = MOS[device]
         self.kind = kind
         self.finger = snap(width / count)
         self.length = length
@@ -280,15 +305,25 @@ def unit_nets(device):
     return [gate, source, drain]
 
 
+def check_bulk(device, net):
+    if MOS[device][4] != net:
+        raise RuntimeError(f"{device}: bulk {MOS[device][4]} placed on {net}")
+
+
 # ============================================================================
 # Resistor segment
 # ============================================================================
 
+# Implants and blocks of each kind, closed over a group of segments
+IMPLANTS = {"rppd": ("pSD",), "rhigh": ("pSD", "nSD")}
+
+
 class Segment:
-    def __init__(self, width, length):
-        self.cell = pcell("rppd", w=f"{width}u", l=f"{length}u", b=0, ps="0.18u")
+    def __init__(self, kind, width, length):
+        self.cell = pcell(kind, w=f"{width}u", l=f"{length}u", b=0, ps="0.18u")
         heads = sorted(shapes_of(self.cell, "Metal1"), key=lambda b: b.bottom)
         self.heads = [heads[0], heads[-1]]
+        self.kind = kind
         self.length = length
         self.width = width
 
@@ -304,7 +339,8 @@ def fill_implants(group, y):
     left = group[0][0]
     right = group[-1][0] + group[-1][1].width
     length = group[0][1].length
-    box("pSD", left - 0.18, y - 0.61, right + 0.18, y + length + 0.61)
+    for implant in IMPLANTS[group[0][1].kind]:
+        box(implant, left - 0.18, y - 0.61, right + 0.18, y + length + 0.61)
     box("EXTBlock", left - 0.18, y - 0.61, right + 0.18, y + length + 0.61)
     box("EXTBlock", left - 0.2, y, right + 0.2, y + length)
     box("SalBlock", left - 0.2, y, right + 0.2, y + length)
@@ -314,18 +350,25 @@ def fill_implants(group, y):
 # Rows
 # ============================================================================
 
+def row_units(kind, units):
+    """Every unit of a MOS, iso or twin row."""
+    if kind in ("iso", "twin"):
+        return [unit for _, cell in units for unit in cell]
+    return units
+
+
 def fingers_of_units():
     """Fingers of each unit of each device, split as evenly as the count allows."""
     places = {}
     for kind, _, units in ROWS:
         if kind == "res":
             continue
-        for unit in units:
+        for unit in row_units(kind, units):
             if isinstance(unit, str):
                 places[unit] = places.get(unit, 0) + 1
     shares = {}
     for device, count in places.items():
-        total = MOS[device][6]
+        total = MOS[device][7]
         if total < count:
             raise RuntimeError(f"{device}: {total} fingers for {count} units")
         base, extra = divmod(total, count)
@@ -344,13 +387,13 @@ def resistor_row(units, rail_y, body_y):
     for group in units:
         for entry in group:
             device = entry[1] if isinstance(entry, tuple) else entry
-            first, second, width, length, count = RES[device]
+            kind, first, second, width, length, count = RES[device]
             piece = snap(length / count)
             if isinstance(entry, tuple):
-                segments.append((None, 0, 1, Segment(width, piece), "VSS", "VSS"))
+                segments.append((None, 0, 1, Segment(kind, width, piece), "VSS", "VSS"))
             else:
                 for index in range(count):
-                    segments.append((device, index, count, Segment(width, piece), first, second))
+                    segments.append((device, index, count, Segment(kind, width, piece), first, second))
         segments.append("gap")
     segments.pop()
     total = sum(GROUP_GAP if s == "gap" else SEGMENT_PITCH for s in segments) - SEGMENT_PITCH
@@ -398,17 +441,24 @@ def resistor_row(units, rail_y, body_y):
     return left, right, top, risers
 
 
-def transistor_row(units, rail_net, body_y, shares, taken):
-    """Units side by side about the axis; returns the row's extent, top and risers."""
+def make_units(units, rail_net, bulk_net, shares, taken):
+    """Units of a row; a dummy takes every terminal on rail_net, and a device must have bulk_net."""
     placed = []
     for entry in units:
         if isinstance(entry, tuple):
             _, device, fingers = entry
             placed.append(Unit(device, fingers, [rail_net] * 3))
         else:
+            check_bulk(entry, bulk_net)
             fingers = shares[entry][taken[entry]]
             taken[entry] += 1
             placed.append(Unit(entry, fingers, unit_nets(entry)))
+    return placed
+
+
+def transistor_row(units, rail_net, body_y, shares, taken):
+    """Units side by side about the axis; returns the row's extent, top and risers."""
+    placed = make_units(units, rail_net, rail_net, shares, taken)
     total = sum(unit.width for unit in placed) + UNIT_GAP * (len(placed) - 1)
     x = snap(AXIS_X - total / 2)
     left, right = x - 1.0, x + total + 1.0
@@ -421,7 +471,7 @@ def transistor_row(units, rail_net, body_y, shares, taken):
 
 
 def channel(risers, top, tracks):
-    """Metal2 tracks above a row, one per net, each riser ending on its own; returns the channel top."""
+    """Metal2 tracks above a row, one per net, each riser ending on its own; returns the channel top and levels."""
     nets = sorted(set(net for net, _, _ in risers), key=net_rank)
     base = snap(top + 0.8)
     level = {net: snap(base + index * TRACK_PITCH) for index, net in enumerate(nets)}
@@ -430,11 +480,11 @@ def channel(risers, top, tracks):
         via(2, rx, level[net])
     for net, ty in level.items():
         tracks.append((ty, net, max(rx for n, rx, _ in risers if n == net)))
-    return base + (len(nets) - 1) * TRACK_PITCH + 0.4
+    return base + (len(nets) - 1) * TRACK_PITCH + 0.4, level
 
 
 def tie_strip(x1, y1, x2, y2, net, implant, tracks, ends=0.0):
-    """Contacted Activ with its Metal1; a horizontal strip also gets its Metal2 track.
+    """Contacted Activ with its Metal1; a horizontal strip also gets its Metal2 track unless tracks is None.
 
     A horizontal strip leaves its ends (um) without contacts where the ring's sides
     cross it, because two contacts merged there read as a contact bar.
@@ -451,11 +501,21 @@ def tie_strip(x1, y1, x2, y2, net, implant, tracks, ends=0.0):
         box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
     if along_x:
         box("Metal1", x1, middle - 0.15, x2, middle + 0.15)
-        for index in range(int((length - 1.0) / 4.0) + 1):
-            via(1, snap(x1 + 0.5 + index * 4.0), snap(middle))
-        tracks.append((snap(middle), net, x2 - 0.5))
+        if tracks is not None:
+            for index in range(int((length - 1.0) / 4.0) + 1):
+                via(1, snap(x1 + 0.5 + index * 4.0), snap(middle))
+            tracks.append((snap(middle), net, x2 - 0.5))
     else:
         box("Metal1", middle - 0.15, y1, middle + 0.15, y2)
+
+
+def ring(left, bottom, right, top, net, implant, tracks):
+    """Four tie strips; the horizontal ones get Metal2 tracks unless tracks is None."""
+    half = RAIL_HEIGHT / 2
+    for rail_y in (bottom + half, top - half):
+        tie_strip(left, rail_y - half, right, rail_y + half, net, implant, tracks, ends=RAIL_HEIGHT)
+    tie_strip(left, bottom, left + RAIL_HEIGHT, top, net, implant, tracks)
+    tie_strip(right - RAIL_HEIGHT, bottom, right, top, net, implant, tracks)
 
 
 def guard(group, y, tracks):
@@ -465,62 +525,204 @@ def guard(group, y, tracks):
     left, right = snap(group["left"] - 0.5), snap(group["right"] + 0.5)
     top_rail = snap(y + 0.6 + RAIL_HEIGHT / 2)
     half = RAIL_HEIGHT / 2
-    for rail_y in group["rails"] + [top_rail]:
+    for rail_y in group["rails"][1:]:
         tie_strip(left, rail_y - half, right, rail_y + half, net, implant, tracks, ends=RAIL_HEIGHT)
     bottom = group["rails"][0] - half
-    tie_strip(left, bottom, left + RAIL_HEIGHT, top_rail + half, net, implant, tracks)
-    tie_strip(right - RAIL_HEIGHT, bottom, right, top_rail + half, net, implant, tracks)
+    ring(left, bottom, right, top_rail + half, net, implant, tracks)
     top = top_rail + half
     if group["well"]:
         box("NWell", left - WELL_MARGIN, bottom - WELL_MARGIN, right + WELL_MARGIN, top + WELL_MARGIN)
         top += WELL_MARGIN
+    group["extent"] = (left - WELL_MARGIN if group["well"] else left, right)
     return top
+
+
+# ============================================================================
+# Isolated p-wells
+# ============================================================================
+# Each cell of an iso row is a p-well of its own net, ringed by p+ ties, in one
+# nBuLay with an n-well grid at VDD around and between the cells. Magic takes
+# each such p-well as a node of its own, so a cell's devices have its net as
+# bulk. A cell's ring joins its net where that net's channel track crosses the
+# ring's left side; its horizontal ties get no track of their own, because a
+# neighbour of another net shares their height.
+
+def iso_row(units, y, shares, taken, tracks):
+    """One row of cells from the bottom of its p+ ties at y; returns the holes of the cells and their top."""
+    cells = [(net, make_units(cell, net, net, shares, taken)) for net, cell in units]
+    inner = [2.0 + sum(u.width for u in placed) + UNIT_GAP * (len(placed) - 1) for _, placed in cells]
+    outer = [width + 2 * RAIL_HEIGHT for width in inner]
+    pitch_gap = 2 * ISO_TIE_GAP + ISO_WALL
+    total = sum(outer) + pitch_gap * (len(cells) - 1)
+    body_y = snap(y + RAIL_HEIGHT + 1.0)
+    top = body_y + max(u.finger for _, placed in cells for u in placed) + 0.62
+
+    risers, lefts = [], []
+    x = snap(AXIS_X - total / 2)
+    for (net, placed), width in zip(cells, outer):
+        lefts.append((net, x, x + width))
+        ux = snap(x + RAIL_HEIGHT + 1.0)
+        for unit in placed:
+            risers += unit.draw(ux, body_y)
+            ux = snap(ux + unit.width + UNIT_GAP)
+        x = snap(x + width + pitch_gap)
+    channel_top, level = channel(risers, top, tracks)
+
+    ring_top = snap(channel_top + 0.6 + RAIL_HEIGHT)
+    holes = []
+    for net, x1, x2 in lefts:
+        ring(x1, y, x2, ring_top, net, True, None)
+        via(1, snap(x1 + RAIL_HEIGHT / 2), level[net])
+        holes.append(db.DBox(x1 - ISO_TIE_GAP, y - ISO_TIE_GAP, x2 + ISO_TIE_GAP, ring_top + ISO_TIE_GAP))
+    return holes, ring_top + ISO_TIE_GAP
+
+
+def iso_group(rows, y, shares, taken, tracks):
+    """Rows of isolated cells from y (the bottom of the n-well ring's tie); returns the group's top and extent."""
+    holes = []
+    row_y = snap(y + RAIL_HEIGHT + ISO_RING + ISO_TIE_GAP)
+    for _, _, units in rows:
+        found, hole_top = iso_row(units, row_y, shares, taken, tracks)
+        holes += found
+        row_y = snap(hole_top + ISO_WALL + ISO_TIE_GAP)
+    inside = db.DBox()
+    for hole in holes:
+        inside += hole
+
+    # n-well ring with its tie, the grid between the cells and the nBuLay below
+    tie = inside.enlarged(ISO_RING + RAIL_HEIGHT, ISO_RING + RAIL_HEIGHT)
+    ring(tie.left, tie.bottom, tie.right, tie.top, "VDD", False, tracks)
+    well = tie.enlarged(WELL_MARGIN, WELL_MARGIN)
+    region = db.Region(well.to_itype(LAYOUT.dbu)) - db.Region([hole.to_itype(LAYOUT.dbu) for hole in holes])
+    for piece in region.decompose_trapezoids_to_region().each():
+        TOP.shapes(layer("NWell")).insert(piece)
+    box("nBuLay", tie.left, tie.bottom, tie.right, tie.top)
+    return well.top, (well.left, well.right)
+
+
+# ============================================================================
+# Twin n-wells
+# ============================================================================
+# Two n-wells of their own nets side by side, mirrored about the axis, each in
+# its own ring of n+ ties. The rows' channels run across both wells, and each
+# well joins its net where that net's track crosses the ring's left side.
+
+def twin_group(rows, y, shares, taken, tracks):
+    """Rows of well columns from y (the bottom of the rings); returns the group's top and extent."""
+    placed = [[(net, make_units(cell, net, net, shares, taken)) for net, cell in units] for _, _, units in rows]
+    nets = [net for net, _ in placed[0]]
+    if any([net for net, _ in row] != nets for row in placed):
+        raise RuntimeError("twin rows must list the same wells in the same order")
+    widths = [sum(u.width for u in units) + UNIT_GAP * (len(units) - 1) for row in placed for _, units in row]
+    column = max(widths) + 2.0 + 2 * RAIL_HEIGHT
+    pitch = column + 2 * WELL_MARGIN + TWIN_GAP
+    lefts = [snap(AXIS_X - (len(nets) * pitch - 2 * WELL_MARGIN - TWIN_GAP) / 2 + k * pitch) for k in range(len(nets))]
+
+    rails, levels = [], []
+    for number, row in enumerate(placed):
+        if number:
+            y += ROW_GAP_SAME
+        rails.append(snap(y + RAIL_HEIGHT / 2))
+        body_y = snap(y + RAIL_HEIGHT + 1.0)
+        top = body_y + max(u.finger for _, units in row for u in units) + 0.62
+        risers = []
+        for left, (_, units) in zip(lefts, row):
+            width = sum(u.width for u in units) + UNIT_GAP * (len(units) - 1)
+            ux = snap(left + column / 2 - width / 2)
+            for unit in units:
+                risers += unit.draw(ux, body_y)
+                ux = snap(ux + unit.width + UNIT_GAP)
+        y, level = channel(risers, top, tracks)
+        levels.append(level)
+    top_rail = snap(y + 0.6 + RAIL_HEIGHT / 2)
+
+    # rings, rungs and the join of each well to its net
+    half = RAIL_HEIGHT / 2
+    for left, net in zip(lefts, nets):
+        right = left + column
+        ring(left, rails[0] - half, right, top_rail + half, net, False, None)
+        for rail_y in rails[1:]:
+            tie_strip(left, rail_y - half, right, rail_y + half, net, False, None, ends=RAIL_HEIGHT)
+        joins = [level[net] for level in levels if net in level]
+        if not joins:
+            raise RuntimeError(f"well {net} has no track to join")
+        for join_y in joins:
+            via(1, snap(left + half), join_y)
+        box("NWell", left - WELL_MARGIN, rails[0] - half - WELL_MARGIN, right + WELL_MARGIN,
+            top_rail + half + WELL_MARGIN)
+    return top_rail + half + WELL_MARGIN, (lefts[0] - WELL_MARGIN, lefts[-1] + column + WELL_MARGIN)
+
+
+# ============================================================================
+# Floor
+# ============================================================================
+
+def group_key(kind, well):
+    return kind if kind in ("iso", "twin") else well
 
 
 def build():
     shares = fingers_of_units()
     taken = {device: 0 for device in shares}
     tracks = []            # (y, net, right end)
-    group = None
+    extents = []
     y = 2.0
 
-    for kind, well, units in ROWS:
-        if group is None or group["well"] != well:
-            if group is not None:
-                y = guard(group, y, tracks) + ROW_GAP_OTHER
-            group = {"well": well, "rails": [], "left": AXIS_X, "right": AXIS_X}
+    groups = []
+    for row in ROWS:
+        if groups and group_key(row[0], row[1]) == group_key(groups[-1][0][0], groups[-1][0][1]):
+            groups[-1].append(row)
         else:
-            y += ROW_GAP_SAME
-        rail_y = snap(y + RAIL_HEIGHT / 2)
-        body_y = snap(y + RAIL_HEIGHT + (1.6 if kind == "res" else 1.0))
-        group["rails"].append(rail_y)
+            groups.append([row])
 
-        if kind == "res":
-            left, right, top, risers = resistor_row(units, rail_y, body_y)
-        else:
-            left, right, top, risers = transistor_row(units, well or "VSS", body_y, shares, taken)
-        group["left"], group["right"] = min(group["left"], left), max(group["right"], right)
-        y = channel(risers, top, tracks)
+    for number, rows in enumerate(groups):
+        if number:
+            y += ROW_GAP_OTHER
+        if rows[0][0] in ("iso", "twin"):
+            draw = iso_group if rows[0][0] == "iso" else twin_group
+            y, extent = draw(rows, y, shares, taken, tracks)
+            extents.append(extent)
+            continue
+        well = rows[0][1]
+        group = {"well": well, "rails": [], "left": AXIS_X, "right": AXIS_X}
+        for index, (kind, _, units) in enumerate(rows):
+            if index:
+                y += ROW_GAP_SAME
+            rail_y = snap(y + RAIL_HEIGHT / 2)
+            body_y = snap(y + RAIL_HEIGHT + (1.6 if kind == "res" else 1.0))
+            group["rails"].append(rail_y)
+            if kind == "res":
+                left, right, top, risers = resistor_row(units, rail_y, body_y)
+            else:
+                left, right, top, risers = transistor_row(units, well or "VSS", body_y, shares, taken)
+            group["left"], group["right"] = min(group["left"], left), max(group["right"], right)
+            y = channel(risers, top, tracks)[0]
+        y = guard(group, y, tracks)
+        extents.append(group["extent"])
 
-    guard(group, y, tracks)
-    trunks(tracks)
+    used = {device for device, count in taken.items() if count != len(shares[device])}
+    if used:
+        raise RuntimeError("fingers left unplaced: " + " ".join(sorted(used)))
+    trunks(tracks, min(left for left, _ in extents))
 
 
 # ============================================================================
 # Trunks and ports
 # ============================================================================
 
-NET_ORDER = PORTS + ["TAIL", "BIASN", "BIASM", "CTAIL", "CMIN", "CMOUT", "CMIR", "ERR"]
+NET_ORDER = PORTS + ["TAIL", "BIASN", "BIASM", "CTAIL", "CMIN", "CMOUT", "CMIR", "ERR", "LEVEL"]
 
 
 def net_rank(net):
     return NET_ORDER.index(net)
 
 
-def trunks(tracks):
+def trunks(tracks, rows_left):
     """One Metal4 trunk per net left of the rows, joined to every track of that net."""
     used = sorted(set(net for _, net, _ in tracks), key=net_rank)
     trunk_x = {net: snap(TRUNK_X0 + index * TRUNK_PITCH) for index, net in enumerate(used)}
+    if max(trunk_x.values()) + TRUNK_CLEARANCE > rows_left:
+        raise RuntimeError(f"trunks reach x = {max(trunk_x.values()):.1f} um, rows start at {rows_left:.1f} um")
     for net in used:
         ys = sorted(ty for ty, n, _ in tracks if n == net)
         x = trunk_x[net]

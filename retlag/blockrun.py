@@ -8,9 +8,11 @@
 # by its terminal nets, and sums their values into the parameters of
 # model.Section.
 #
-# Differential half circuit: INP, GP, OUTP and DP carry the signal, their
-# N-side twins carry its negative, and every other net (supplies, tail, bias
-# lines, well, the common-mode sense nodes) is an AC ground.
+# Differential half circuit: INP, GP, OUTP, DP and the sensor well WP carry
+# the signal, their N-side twins carry its negative, and every other net
+# (supplies, tail, bias lines, the loop's level, the common-mode sense nodes)
+# is an AC ground. The well is folded into the other nodes as a capacitive
+# divider.
 
 import math
 import re
@@ -24,9 +26,14 @@ class BlockRunError(ValueError):
 
 
 SIGNAL = {"INP": ("IN", 1), "INN": ("IN", -1), "GP": ("G", 1), "GN": ("G", -1),
-          "OUTP": ("OUT", 1), "OUTN": ("OUT", -1), "DP": ("DP", 1), "DN": ("DP", -1)}
+          "OUTP": ("OUT", 1), "OUTN": ("OUT", -1), "DP": ("DP", 1), "DN": ("DP", -1),
+          "WP": ("W", 1), "WN": ("W", -1)}
+
+# Ports whose capacitors the top cell carries for the section: the sensor
+# wells' junctions to the substrate, which the kit does not model
+WELL_PORTS = ("wp", "wn")
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-RESISTOR_MODELS = {"rppd"}
+RESISTOR_MODELS = {"rppd", "rhigh"}
 
 # Small-signal values that the bench prints for each transistor: the
 # conductances, the intrinsic charge derivatives c_xy = -dQx/dVy (x != y)
@@ -191,7 +198,26 @@ def tap_sections(netlist, deck, top):
     for instance in ("xsec1", "xsec2"):
         _, nets = instance_nets(top, model_name, instance, outer, "xdut")
         ports = dict(zip(section_ports, nets))
-        found.append((ports, flatten(netlist, "section", ports, f"xdut.{instance}")))
+        wells = {ports[port] for port in WELL_PORTS if port in ports}
+        junctions = [c for c in top_capacitors(top, model_name, outer, "xdut") if wells & set(c.nets)]
+        found.append((ports, flatten(netlist, "section", ports, f"xdut.{instance}") + junctions))
+    return found
+
+
+def top_capacitors(text, cell, outer, prefix):
+    """The capacitors written in one cell itself, by ngspice name."""
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise BlockRunError(f"the netlist holds no .subckt {cell}")
+    ports, lines = [port.lower() for port in cells[cell][0]], cells[cell][1]
+    name = lambda net: outer[net] if net in ports else f"{prefix}.{net}"
+    found = []
+    for words in lines:
+        if words[0].lower().startswith("c"):
+            if len(words) < 4:
+                raise BlockRunError(f"unreadable capacitor {' '.join(words)!r}")
+            found.append(Element("cap", f"{prefix}.{words[0].lower()}",
+                                 tuple(name(net.lower()) for net in words[1:3]), value=spice_number(words[3])))
     return found
 
 
@@ -328,6 +354,7 @@ class Node:
     """
     conductance: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
+    well_follow: float = 0.0    # k of the sensor well on this node, once folded
 
     def add(self, table, node, amount):
         getattr(self, table)[node] = getattr(self, table).get(node, 0.0) + amount
@@ -362,8 +389,8 @@ def _mos_conductance(own):
 
 
 def node_tables(half):
-    """Node tables of IN, G, OUT and DP from every device of the section."""
-    nodes = {name: Node() for name in ("IN", "G", "OUT", "DP")}
+    """Node tables of IN, G, OUT, DP and W from every device of the section."""
+    nodes = {name: Node() for name in ("IN", "G", "OUT", "DP", "W")}
 
     def place(own_net, other_net, table, amount):
         own, own_sign = half.signal(own_net)
@@ -390,6 +417,28 @@ def node_tables(half):
         for x, y in ((a, b), (b, a)):
             place(x, x, "conductance", 1 / resistance)
             place(x, y, "conductance", -1 / resistance)
+    return bootstrapped(nodes)
+
+
+def bootstrapped(nodes):
+    """The node tables with the sensor well folded into the others.
+
+    In the band the well is a capacitive divider: its feed resistor and
+    junction leakage are far below the admittance of its capacitors, so the
+    well sits at v_w = sum of k_n v_n with k_n = -C_wn / C_ww, and every
+    current that a node sends into the well is sent into those nodes instead.
+    """
+    well = nodes.pop("W")
+    own = well.capacitance.get("W", 0.0)
+    if own <= 0:
+        return nodes
+    follow = {node: -amount / own for node, amount in well.capacitance.items() if node not in ("W", "ground")}
+    for name, node in nodes.items():
+        node.well_follow = follow.get(name, 0.0)
+        for table in (node.conductance, node.capacitance):
+            into_well = table.pop("W", 0.0)
+            for other, k in follow.items():
+                table[other] = table.get(other, 0.0) + into_well * k
     return nodes
 
 
@@ -451,12 +500,16 @@ def section_parameters(half, load=(0.0, 0.0)):
     nodes = node_tables(half)
     G, OUT, DP = nodes["G"], nodes["OUT"], nodes["DP"]
 
-    gm1, gm2, gmb2 = half.total("m1", "gm"), half.total("m2", "gm"), half.total("m2", "gmb")
+    gm1, gm2 = half.total("m1", "gm"), half.total("m2", "gm")
+    # An M2 in its own p-well has its bulk on its source and no body effect
+    gmb2 = sum(value(half.values, e, "gmb") for e in half.transistors("m2")
+               if half.terminals(e)[3] != half.terminals(e)[2])
     gm_x, gmb_x, gds_x = half.total("mx", "gm"), half.total("mx", "gmb"), half.total("mx", "gds")
     gm_k = half.total("mk", "gm")
     if min(gm1, gm2, gm_x, gm_k) <= 0 or not half.width("md"):
         raise BlockRunError("a transistor of the section is missing or carries no transconductance")
-    G_x = gm_x + gmb_x + gds_x
+    # The bootstrapped well takes k of G's swing off Mx's body term
+    G_x = gm_x + (1 - G.well_follow) * gmb_x + gds_x
 
     # Diode node: i_x, Mx's drain current, meets the diode and the removal
     # sink there (g_dp). Mx's own gds_x feeds the diode voltage i_x / g_dp

@@ -38,12 +38,13 @@ BUFFER_LAG_DEG = 1.2
 # side to keep its lag near 1.2 degrees.
 PHASE_TARGET_DEG = -BUFFER_LAG_DEG
 
-# The gain ratio of 200 kHz to 10 MHz is trimmed 0.3 dB low at 1.2 V and
+# The gain ratio of 200 kHz to 10 MHz is trimmed 0.5 dB low at 1.2 V and
 # 27 C. Hot at ff and cold at ss the low-frequency gain rises against the high
-# by 0.7 to 0.8 dB with the codes held, so a flat trim leaves those corners at
-# the flatness limit; one RCODE step moves the ratio by about 0.3 dB
-# (design note on the flatness tilt).
-RATIO_TARGET_DB  = -0.3
+# with the codes held, so a flat trim leaves those corners at the flatness
+# limit; one RCODE step moves the ratio by about 0.3 dB. With the split
+# sensor wells 0.3 dB low left ss at 0.50 dB and ff at 0.43 dB, and 0.5 dB
+# low left every corner within 0.28 dB (design note on the flatness tilt).
+RATIO_TARGET_DB  = -0.5
 
 # The bound holds by construction: _Bench refuses any reading past the limit.
 # The FCODE search takes at most 7 readings and the RCODE search at most 5 new

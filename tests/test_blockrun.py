@@ -12,7 +12,7 @@ from retlag.blockrun import BlockRunError
 
 NETLIST = (Path(__file__).parent / "cases" / "section_small.spice").read_text()
 PORTS = {port: port for port in
-         ["vdd", "vss", "inp", "inn", "outp", "outn", "gp", "gn", "dp", "dn", "well", "ibf", "ibr"]}
+         ["vdd", "vss", "inp", "inn", "outp", "outn", "gp", "gn", "dp", "dn", "wp", "wn", "ibf", "ibr"]}
 PREFIX = "xsec"
 
 VOLTAGES = {"vdd": 1.2, "vss": 0.0, "outp": 0.5, "outn": 0.5, "gp": 0.8, "dp": 0.3,
@@ -119,16 +119,29 @@ def test_section_parameters_by_hand():
     g_dp = 200e-6 + 10e-6 + 5e-6
     assert section.K == pytest.approx(1.0)
     assert section.K_eff == pytest.approx(200e-6 / g_dp)        # 0.93023
-    assert section.gm_x == pytest.approx(1.82e-3 / (1 + 20e-6 / g_dp))
-    assert section.gm_x == pytest.approx(1.66511e-3, rel=1e-5)
-    assert section.a_x == pytest.approx(1.5 / 1.82)
+    # Well: 0.9 pF to G and 0.1 pF to ground, so it follows G by k = 0.9
+    # and Mx keeps a tenth of its body term
+    G_x = 1.5e-3 + 0.1 * 0.3e-3 + 20e-6
+    assert section.gm_x == pytest.approx(G_x / (1 + 20e-6 / g_dp))
+    assert section.gm_x == pytest.approx(1.41809e-3, rel=1e-5)
+    assert section.a_x == pytest.approx(1.5 / 1.55)
     assert section.f_mirror == pytest.approx(g_dp / (2 * math.pi * 0.2e-12))
-    # Capacitor: 4 pF from G, 3.8 pF from the output, 0.1 pF from G to ground
+    # Capacitor: 4 pF from G, 3.8 pF from the output; to ground, 0.1 pF from
+    # G and the well's 0.9 pF and 0.1 pF in series
     assert section.C == pytest.approx(4e-12)
     assert section.C_out == pytest.approx(3.8e-12)
-    assert section.Cg == pytest.approx(0.1e-12)
+    assert section.Cg == pytest.approx(0.1e-12 + 0.09e-12)
     assert section.Co == pytest.approx(0.0, abs=1e-18)
     assert section.g_g == pytest.approx(7e-6)
+
+
+def test_isolated_follower_has_no_body_term():
+    # M2 in its own p-well, bulk on its source
+    isolated = NETLIST.replace("x2   OUTP  GP    VDD   VSS", "x2   OUTP  GP    VDD   OUTP")
+    found = blockrun.flatten(isolated, "section", PORTS, PREFIX)
+    section = blockrun.section_parameters(blockrun.Half(found, PORTS, printed_values(found)))
+    assert section.gmb2 == 0.0
+    assert section.g_o == pytest.approx(4e-6 + 6e-6 + 3e-6 + 5e-6 + 2.5e-6)
 
 
 def test_swapped_follower_is_read_the_right_way():

@@ -16,3 +16,16 @@ Attempts on the trim's ratio target, ac bench (ff on the extracted sections, the
 Kept: attempt 3. A target of -0.3 dB sits near the middle of the tilt, so the trimmed ratio of -0.45 to -0.15 dB at 27 C turns into about +0.35 to +0.65 dB at the ends, and the tap at tt, trimmed at its own conditions, keeps about 0.2 dB. The common-mode flatness moves with it (0.93 to 0.84 dB at ss, 0.72 to 0.58 dB at tt on the schematic), but stays over the limit.
 
 The whole run on the extracted sections with attempt 3 and the buffer at 120 uA a side gives a flatness of 0.199 dB at tt and at most 0.241 dB (ff), so the row is met at every corner.
+
+## Revision 3
+
+On the revision 3 section the -0.3 dB target left the tap over the limit at ss and ff, so the ratio target (RATIO_TARGET_DB in `retlag/trim.py`) is now -0.5 dB. The ac bench on the schematic gave these flatness figures with the ratio reference at NC 1.5 (design note on the ratio reference slope):
+
+| ratio target | frequency DAC | I02 | flatness |
+|---|---|---|---|
+| -0.3 dB | 43 units | first cut | 0.495 dB at ss, 0.426 dB at ff |
+| -0.5 dB | 43 units | first cut | within 0.28 dB |
+| -0.5 dB | 58 units (design note on the FCODE step) | first cut | 0.44 to 0.65 dB at ss, trimmed at RCODE 1 to 2 |
+| -0.5 dB | 58 units | about 20 % up (design note on the sensor wells' window) | within 0.26 dB |
+
+The -0.5 dB target is kept, with the 58-unit DAC and I02 raised by about 20 %.

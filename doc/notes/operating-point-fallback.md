@@ -7,3 +7,7 @@ The same deck with the supply and code pins ramped from zero over 1 us and run f
 Fix: the fixture of the command benches starts VCM at 0.25 V for the operating point, and only there. The start-up bench ramps the supply from zero at every corner and judges the reference current and VCM in absolute windows, so a part that powered up into another state would still fail there.
 
 The first whole run with the 120 uA buffer then failed bias_startup at ss: the start-up bench's own operating point, which names the nominal current and VCM that the ramps are judged against, fell back the same way despite its nodeset on the bias core, so its reference was the dead state. The start-up bench now starts VCM at 0.25 V too, beside the core nodeset. Rerun alone on the extracted sections, it starts at all five corners from both ramps, with no transient fallback in its logs, and CI's whole run passes the row.
+
+## Revision 3
+
+The VCM nodeset is gone from the command benches and from the startup bench. The state that the fallback settled in was the bias core still starting when the 10 us transient operating point ended. A start-up guard in the bias now starts the core within 3.3 us at every corner (design note on the dead state).

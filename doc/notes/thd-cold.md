@@ -13,3 +13,5 @@ Three attempts, each on a copy of the cells, trimmed by the bench (thd bench on 
 | 3 | ideal bootstrapped Mx wells (a voltage source per side, a what-if) with M1 at W 64 um | -34.0 / -34.1 dBc | a larger gm1 balances the higher follower gain, and its distortion grows with it |
 
 None was kept. THD and the M1 tail's margin pull against each other at 1.08 V: the overdrive that makes M1 linear cold is the source-gate voltage that the tail lacks hot (see the note on tail headroom). Attempt 1 is the nearest: it gains 0.8 dB on the schematic and would place the extracted figure near the limit, but it loses RCODE range, f90 accuracy and 30 mV more of tail margin. The row stays in the pending list with -39.4 dBc (whole run).
+
+Revision 3 splits the sensor wells, and its THD attempts are in the design note on THD with the split wells.
