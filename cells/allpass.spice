@@ -19,8 +19,8 @@ xmnr   BIASM BIASM VSS  VSS  sg13_lv_nmos w=16u   l=8u   ng=2    $ 10 uA at the 
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
-xmt    TAIL  IBR   VDD  VDD  sg13_lv_pmos w=2816u l=4u   ng=352  $ 2*I01 = 98 uA, low Vdsat for VCM + 30 mV hot
-xm1p   OUTP  INP   TAIL TAIL sg13_lv_pmos w=80u   l=1u   ng=16   $ I01 = 49 uA, gm1 near 0.68 mS
+xmt    TAIL  IBR   VDD  VDD  sg13_lv_pmos w=2720u l=4u   ng=340  $ 2*I01 = 94 uA, low Vdsat for VCM + 30 mV hot
+xm1p   OUTP  INP   TAIL TAIL sg13_lv_pmos w=80u   l=1u   ng=16   $ I01 = 47 uA, gm1 near 0.66 mS
 xm1n   OUTN  INN   TAIL TAIL sg13_lv_pmos w=80u   l=1u   ng=16   $ matched to xm1p
 
 * ----------------------------------------------------------------------------
@@ -30,8 +30,8 @@ xm1n   OUTN  INN   TAIL TAIL sg13_lv_pmos w=80u   l=1u   ng=16   $ matched to xm
 * takes the body effect off Vgs2 and off the output node.
 xm2p   VDD   GP    OUTP OUTP sg13_lv_nmos w=20u   l=3u   ng=4    $ I02 = 43 uA, gm2 near 0.40 mS
 xm2n   VDD   GN    OUTN OUTN sg13_lv_nmos w=20u   l=3u   ng=4    $ matched to xm2p
-xmcp   OUTP  GP    OUTP VSS  sg13_lv_nmos w=54u   l=10u  ng=12   $ 5.7 pF G to output with Cgs2, tt trims near FCODE 13
-xmcn   OUTN  GN    OUTN VSS  sg13_lv_nmos w=54u   l=10u  ng=12   $ matched to xmcp
+xmcp   OUTP  GP    OUTP VSS  sg13_lv_nmos w=46u   l=10u  ng=10   $ G to output; the drawn section's wiring adds the rest
+xmcn   OUTN  GN    OUTN VSS  sg13_lv_nmos w=46u   l=10u  ng=10   $ matched to xmcp
 
 * ----------------------------------------------------------------------------
 * Current sensor and K = 1 multiplier

@@ -25,7 +25,7 @@ xmfn   VSS   INN   OUTN OUTN sg13_lv_pmos w=100u l=0.5u ng=20 $ matched to xmfp
 * sense pair and its input gates.
 xrdp   INP   DUMCM VSS  rppd w=0.5u l=770u                    $ copy of the sense pair
 xrdn   INN   DUMCM VSS  rppd w=0.5u l=770u                    $ copy of the sense pair
-xmdp   VDD   INP   VDD  VDD  sg13_lv_pmos w=120u l=0.5u ng=24 $ copy of the M1 gate
-xmdn   VDD   INN   VDD  VDD  sg13_lv_pmos w=120u l=0.5u ng=24 $ copy of the M1 gate
+xmdp   VDD   INP   VDD  VDD  sg13_lv_pmos w=192u l=0.5u ng=48 $ section input with its drawn wiring
+xmdn   VDD   INN   VDD  VDD  sg13_lv_pmos w=192u l=0.5u ng=48 $ section input with its drawn wiring
 
 .ends buffer

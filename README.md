@@ -2,7 +2,7 @@
 
 Retlag is a trimmed analog delay tap for the receive channel of an ultrasound imaging chip. It is a hard macro on IHP SG13G2, built from 1.2 V sg13_lv devices, that every beamforming channel instances. Two cascaded first-order MOS-only allpass sections each turn a 5.0 MHz tone by 90 degrees, so the tap delays it by 180 degrees (100 ns). The capacitor of each section is the gate capacitance between the G node and the output, enlarged by a current mirror of ratio K = 1 that senses its current through the follower Mx, after the capacitance multiplier of "Design Considerations of MOS-Only Allpass Filters" (Yildiz, Toker, Kilinc, Ozoguz), section 5. The production tester trims each part once at 1.2 V and 27 C with the Python procedure in `retlag/trim.py`, and the two codes are then held on the macro's pins.
 
-Mx runs at a fixed current that nothing moves. Each section's common-mode loop holds its output common mode to its input common mode by driving the n-well that the two Mx devices share, so the level shift moves by body effect alone. The section with its loop is drawn by `layout/section.py`, passes the kit's DRC and an LVS match, and both sections of the tap simulate its extracted netlist.
+Mx runs at a fixed current that nothing moves. Each Mx sits in its own n-well, which a PMOS capacitor from its own G bootstraps in the band, so the follower keeps 0.96 to 0.98 of its input. Each section's common-mode loop holds its output common mode to its input common mode by setting the DC of both wells through 4 MOhm rhigh feeds, so the level shift moves by body effect alone. Each M2 sits in its own isolated p-well with its bulk on its source. The bias carries a start-up guard, and the ratio DAC takes its current from a reference with its own temperature slope, so that gm1 tracks gm2 with the codes held. The section with its loop is drawn by `layout/section.py`, passes the kit's DRC and an LVS match, and both sections of the tap simulate its extracted netlist.
 
 The design works at typical and at every corner, and every row of the specification has a bench that runs at all five corners. Section 1 and `signoff/pending` say which rows are not yet met and why.
 

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-Retlag delays the receive signal of one ultrasound beamforming channel by 180 degrees at 5.0 MHz (100 ns). It is a hard macro on IHP SG13G2 built from 1.2 V sg13_lv devices only. Two cascaded first-order MOS-only allpass sections each turn a 5.0 MHz tone by 90 degrees, and a source-follower buffer drives the sampling load. Each section's capacitor is the gate capacitance between its G node and its output, enlarged by a current mirror of ratio K = 1 that senses its current through the follower Mx, after the capacitance multiplier of "Design Considerations of MOS-Only Allpass Filters" (Yildiz, Toker, Kilinc, Ozoguz), section 5.
+Retlag delays the receive signal of one ultrasound beamforming channel by 180 degrees at 5.0 MHz (100 ns). It is a hard macro on IHP SG13G2 built from 1.2 V sg13_lv devices only. Two cascaded first-order MOS-only allpass sections each turn a 5.0 MHz tone by 90 degrees, and a source-follower buffer drives the sampling load. Each section's capacitor is the gate capacitance between its G node and its output, enlarged by a current mirror of ratio K = 1 that senses its current through the follower Mx, after the capacitance multiplier of "Design Considerations of MOS-Only Allpass Filters" (Yildiz, Toker, Kilinc, Ozoguz), section 5. Each Mx sits in its own n-well, bootstrapped to its own G by a MOS capacitor, and each M2 in its own isolated p-well with its bulk on its source.
 
 The production tester trims each part once at 1.2 V and 27 C with the procedure of section 5. The two codes are then held on the macro's pins. FCODE scales every section current and moves the 90-degree frequency, and RCODE scales the input pair's current alone and sets the balance of the allpass.
 
@@ -56,7 +56,7 @@ The outputs are source followers at 120 uA a side, sized for the 1 pF sampling l
 
 The code pins are static. They must be held at the trimmed codes from the channel's register before the tap is used.
 
-At power-up the bias block starts by itself. With the supply and the code pins ramped from zero in 1 us or 200 us, the reference current settles within 25 % and VCM within 50 mV of their operating points at every corner (startup bench, whole run at 548af78), and the tap bench measures its phase from 38 to 40 us after a 1 us ramp.
+At power-up the bias block starts by itself. A start-up guard pulls the PMOS mirror's gate down while the core carries no current, so the core starts within 3.3 us at every corner and no half-started state is left for a supply dip to land in. With the supply and the code pins ramped from zero in 1 us or 200 us, and from a state held at the dead values, the reference current settles within 25 % and VCM within 50 mV of the operating point at every corner (startup bench, schematic). Each section's common-mode loop then settles its wells through their 4 MOhm feeds with a dominant pole near 4 kHz, and the tap's phase at 5 MHz is settled 25 us after a 1 us supply ramp (tap bench at tt on the schematic); the tap bench measures it from 38 to 40 us.
 
 ## 5 Trim procedure
 

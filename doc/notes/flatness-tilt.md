@@ -28,4 +28,6 @@ On the revision 3 section the -0.3 dB target left the tap over the limit at ss a
 | -0.5 dB | 58 units (design note on the FCODE step) | first cut | 0.44 to 0.65 dB at ss, trimmed at RCODE 1 to 2 |
 | -0.5 dB | 58 units | about 20 % up (design note on the sensor wells' window) | within 0.26 dB |
 
-The -0.5 dB target is kept, with the 58-unit DAC and I02 raised by about 20 %.
+The -0.5 dB target is kept, with the 58-unit DAC and I02 raised by about 20 %. Targets of -0.4 and -0.6 dB on the 58-unit DAC before the I02 rise gave 0.44 and 0.65 dB (ac bench, schematic). With Mx then widened to W 300 um for the loop (design note on the sensor wells' window) the same bench gave 0.27 dB at worst (ss).
+
+The common-mode flatness, the tap's flatness with the input 30 mV off VCM, stays over its 0.4 dB limit through all of these. Its worst figure on the same runs was 0.89 dB (NC 1.5, -0.3 dB), 0.99 dB (NC 2), 0.75 dB (NC 1), 0.84, 0.81 and 0.83 dB (targets -0.4, -0.5 and -0.6 dB), 0.88 dB (I02 raised) and 0.75 dB (Mx at W 300 um). A 30 mV step moves the output node's voltage and with it the sinks' and the copy's currents through their output conductance, 12 to 20 % of gm2 (sensor bench), so gm2 and K_eff, and with them the gain ratio, move with the common mode.
