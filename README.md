@@ -10,11 +10,11 @@ The design works at typical and at every corner, and every row of the specificat
 
 The datasheet, `doc/datasheet.md`, gives the block diagram and ports, and every row of the specification from the whole `signoff run signoff/retlag.toml` that `.ci/run` makes, with both sections drawn, extracted by Magic (capacitance only) and simulated from that netlist, each figure with its bench and corner. It also gives the trim procedure, the integration notes and the section model's agreement at each corner.
 
-Of the specification's binding rows, f90_trimmed, f90_drift, flatness, trim_yield, offset_sigma, power, function_typical, function_corners, cmfb_phase_margin, bias_startup and model_f90 are met at every corner. THD is missed at sf and ss, -20 C, 1.08 V (-39.5 dBc against -40 dBc), and both noise rows are missed (293.7 uVrms at tt against 200 uVrms). Of the project's own rows, power_corners is met, and headroom, cmfb_dc_gain, common_mode_f90 and common_mode_flatness are missed at some corners. `signoff/pending` lists each missed row with its best figure, and the notes under doc/notes give the attempts.
+Of the specification's binding rows, f90_trimmed, f90_drift, flatness, offset_sigma, bias_startup are met at every corner in the whole run at 7d26920, with both sections drawn and extracted. Missed: thd (-34.5 dBc at sf); noise_typical (200.2 uVrms at tt); noise_slow_hot (208 uVrms at ss, 85 C); cmfb_phase_margin (not measured). Of the project's own rows, common_mode_f90 is met, and headroom (-210 mV at fs, -20 C); cmfb_dc_gain (not measured); common_mode_flatness (0.79 dB at ff, -20 C, 1.32 V) are missed. The rows trim_yield, power, function_typical, function_corners, model_f90, power_corners had not finished in that run when this was written. `signoff/pending` lists each missed row with its figure, and the notes under doc/notes give the attempts.
 
-The model bench (`bench/modelbench.py`) builds the section model of `retlag/model.py` from the operating point of section 1 in the tap at the codes of reset, reading every transistor of its positive half by its terminal nets in the extracted netlist, and compares the model's 90-degree frequency with section 1's own AC response from the same run. The model lies 0.42 to 0.45 % above the transistors at all five corners (model bench in the whole run at 548af78).
+The model bench (`bench/modelbench.py`) builds the section model of `retlag/model.py` from the operating point of section 1 in the tap at the codes of reset, reading every transistor of its positive half by its terminal nets in the extracted netlist and folding each bootstrapped well into the other nodes as a capacitive divider, and compares the model's 90-degree frequency with section 1's own AC response from the same run. The model lies within not yet read from that run when this was written of the transistors on f90 (model bench in the whole run at 7d26920).
 
-The common-mode loop moves the shared n-well of the two Mx followers. Its range does not cover every corner: the well needs about -0.52 V against the Mx source at fs, -20 C and +0.29 V at sf, 85 C, 1.32 V (sensor bench, schematic), and the loop loses its gain at those ends. The same well costs each follower about 17 % of its gain, which keeps each section near a flat gain of 0.5 and the noise over its limit.
+The wells' window at 1.08 V is shorter than the span of settings that the crossings need (Retlag design review findings, E1). The sensor bench over the 80 crossings (`make sensor`, schematic, at Mx at W 300 um, before the floating capacitor and the tail were resized for the drawn wiring) gives settings from -473 to +416 mV, and the spare falls under 20 % of the range at 29 crossings at the cold floor and at 11 at the hot top at 1.08 V. Every loop still crosses over with at least 55 degrees at every corner. The follower keeps 0.959 to 0.978 of its input, and the flat section gain is 0.58 to 0.79, under its 0.65 target at 16 cold crossings at FCODE 0.
 
 ## 2 Setting up and running
 
@@ -27,7 +27,7 @@ make tap      # draws the section, trims and characterises the tap at typical
 make check    # pytest, the kit-rule scripts on the drawn section, then signoff run on each configuration
 ```
 
-`make layout` writes `build/layout/section.gds`, and `make rules` measures LU.b and the wide-metal spacing on it with `layout/kitrules.py`. `signoff/section.toml` checks the drawn section alone (DRC, LVS, extraction and one row), and `signoff/retlag.toml` judges every row of the specification with both sections extracted. Three planted faults in tests/faults are patches that signoff applies to a copy of the project. The section's configuration must refuse a K copy wired to the wrong output in the layout (by LVS) and the common-mode loop's pair inputs swapped in both views (by its common-mode row), and the tap's configuration must refuse the negative half's K copy drawn 12 um wide in both views (by model_f90). `make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section` and `make sensor`; their results stand in the design review findings, section 4 (One-off runs). `make datasheet` reruns the benches behind the datasheet's plots and draws them, and `make record-yield`, `make record-temperature` and `make record-noise` make the model's long records in `doc/records.md`; none of these is part of CI. CI took 2124 s on 8 cores at 548af78 (2020 s in the tap's spec check), longer than the 30 minutes that it aims at, because each section is simulated from its extracted netlist of about 400 devices.
+`make layout` writes `build/layout/section.gds`, and `make rules` measures LU.b and the wide-metal spacing on it with `layout/kitrules.py`. `signoff/section.toml` checks the drawn section alone (DRC, LVS, extraction and one row), and `signoff/retlag.toml` judges every row of the specification with both sections extracted. Three planted faults in tests/faults are patches that signoff applies to a copy of the project. The section's configuration must refuse a K copy wired to the wrong output in the layout (by LVS) and the common-mode loop's pair inputs swapped in both views (by its common-mode row), and the tap's configuration must refuse the negative half's K copy drawn 18 um wide instead of 24 um in both views (by model_f90). `make lock` copies the locked limits from the shared folder beside the checkout; CI uses the copy in `signoff/`. The one-off runs of the design review are `make section` and `make sensor`; their results stand in the design review findings, section 4 (One-off runs). `make datasheet` reruns the benches behind the datasheet's plots and draws them, and `make record-yield`, `make record-temperature` and `make record-noise` make the model's long records in `doc/records.md`; none of these is part of CI. CI took 2124 s on 8 cores at 548af78, on revision 2. On revision 3 the drawn section holds more devices and its extracted netlist more wiring, and the whole run takes longer; its time is printed by `.ci/run`.
 
 ## 3 Layout of the repository
 

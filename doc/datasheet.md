@@ -50,7 +50,7 @@ The benches hold the macro to the conditions in the table below. Every figure of
 
 ## 4 Integration notes
 
-VCM is 0.264 V at tt, 27 C, and 0.216 to 0.331 V over the corners (startup bench, whole run at 548af78). The preceding stage must set its output common mode from VCM and must draw no DC current from it. Each section's loop holds its output common mode to its own input common mode, so an input common mode up to 30 mV off VCM is followed through the tap. The output common mode sits one follower gate-source voltage above section 2's, near 0.8 V.
+VCM is 0.264 V at tt, 27 C, and 0.216 to 0.331 V over the corners (startup bench, schematic, revision 3). The preceding stage must set its output common mode from VCM and must draw no DC current from it. Each section's loop holds its output common mode to its own input common mode, so an input common mode up to 30 mV off VCM is followed through the tap. The output common mode sits one follower gate-source voltage above section 2's, near 0.8 V.
 
 The outputs are source followers at 120 uA a side, sized for the 1 pF sampling load and its 30 fF of wire. The trim takes off a buffer lag of 1.2 degrees, the lag with this load, so a heavier load moves the tap's phase by its extra lag.
 
@@ -64,7 +64,7 @@ The tester calls `retlag.trim.trim(measure)` once per part at 1.2 V and 27 C. `m
 
 The procedure runs in three steps:
 1. FCODE is found by bisection, with RCODE at 8, so that the phase of the inverted tap at 5 MHz equals minus the buffer's lag of 1.2 degrees. Each section's 90-degree frequency is then centred on 5 MHz.
-2. RCODE is found by bisection at that FCODE, so that the gain at 200 kHz lies 0.3 dB below the gain at 10 MHz. The offset is set against the tilt that the tap takes at the temperature ends with its codes held.
+2. RCODE is found by bisection at that FCODE, so that the gain at 200 kHz lies 0.5 dB below the gain at 10 MHz. The offset is set against the tilt that the tap takes at the temperature ends with its codes held.
 3. FCODE is revisited from its first value at the new RCODE.
 
 The procedure takes at most 20 measurements, 14 at tt. It raises `TrimError`, and the part must be binned, in the cases below.
@@ -79,70 +79,59 @@ The procedure takes at most 20 measurements, 14 at tt. It raises `TrimError`, an
 
 ## 6 Electrical characteristics
 
-The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml`, in CI at commit 548af78), with both sections drawn, extracted by Magic (capacitance only) and simulated from that netlist, and the bias, DACs and buffer on their schematics. The typical figure is the tt corner of the bench named, and the worst figure is the worst over every corner and condition of the row.
+The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml`, at commit 7d26920). The ac, thd, noise, power, tap and model benches simulate both sections drawn, extracted by Magic (capacitance only), with the bias, DACs and buffer on their schematics. The offset, cmfb, headroom and startup benches are decks that instance the section's cells directly, so their rows come from the schematic. The figure is the worst over every corner and condition of the row.
 
-| Row | Limit | tt | Worst (where) | Bench | Status |
+| Row | Limit | Figure (where) | Bench | Sections | Status |
 |---|---|---|---|---|---|
-| f90_trimmed | at most 2 % | 0.18 % | 0.51 % (sf) | ac | met |
-| f90_drift | at most 6 % | 2.23 % (85 C, 1.32 V) | 4.22 % (sf, 85 C, 1.32 V) | ac | met |
-| flatness | at most 0.4 dB | 0.20 dB | 0.24 dB (ff) | ac | met |
-| thd | at most -40 dBc | -43.8 dBc | -39.5 dBc (sf, -20 C, 1.08 V) | thd | missed at sf and ss |
-| noise_typical | at most 200 uVrms | 293.7 uVrms | | noise | missed |
-| noise_slow_hot | at most 200 uVrms | | 337.2 uVrms (ss, 85 C, 1.08 V) | noise | missed |
-| trim_yield | at least 0.95 | | 1.0 (ss, 40 samples) | ac | met |
-| offset_sigma | at most 4 mV | | 1.60 mV (ss, 40 samples) | offset | met |
-| power | at most 1.6 mW | 1.43 mW | | power | met |
-| function_typical | at most 2.3 deg | 2.16 deg | | tap | met |
-| function_corners | at most 7.1 deg | 2.16 deg | 4.81 deg (ss) | tap | met |
-| cmfb_phase_margin | at least 55 deg | 60.6 deg | 56.3 deg (ss) | cmfb | met |
-| bias_startup | flag 1 | 1 | 1 at every corner | startup | met |
-| model_f90 | at most 3 % | 0.44 % | 0.45 % (sf) | model | met |
-| thd_stretch | at most -46 dBc | -43.8 dBc | -39.5 dBc (sf) | thd | stretch, missed |
-| noise stretch rows | at most 120 uVrms | 293.7 uVrms | 337.2 uVrms (ss, 85 C) | noise | stretch, missed |
+| f90_trimmed | at most 2 % | 0.632 % at ff, 27 C, 1.2 V | ac | extracted | met |
+| f90_drift | at most 6 % | 2.72 % at fs, 85 C, 1.32 V | ac | extracted | met |
+| flatness | at most 0.4 dB | 0.371 dB at ss | ac | extracted | met |
+| thd | at most -40 dBc | -34.5 dBc at sf | thd | extracted | missed |
+| noise_typical | at most 200 uVrms | 200.2 uVrms at tt | noise | extracted | missed |
+| noise_slow_hot | at most 200 uVrms | 208 uVrms at ss, 85 C | noise | extracted | missed |
+| trim_yield |  | not yet read from that run when this was written | ac | extracted | not yet read |
+| offset_sigma | at most 4 mV | 2.17 mV at ss, 27 C, 1.2 V, sigma of 40 samples | offset | schematic | met |
+| power |  | not yet read from that run when this was written | power | extracted | not yet read |
+| function_typical |  | not yet read from that run when this was written | tap | extracted | not yet read |
+| function_corners |  | not yet read from that run when this was written | tap | extracted | not yet read |
+| cmfb_phase_margin |  | not measured | cmfb | schematic | missed |
+| bias_startup | at least 1 flag | 1 flag at tt | startup | schematic | met |
+| model_f90 |  | not yet read from that run when this was written | model | extracted | not yet read |
+| thd_stretch | at most -46 dBc | -34.5 dBc at sf | thd | extracted | stretch, missed |
+| noise_typical_stretch | at most 120 uVrms | 200.2 uVrms at tt | noise | extracted | stretch, missed |
+| noise_slow_hot_stretch | at most 120 uVrms | 208 uVrms at ss, 85 C | noise | extracted | stretch, missed |
 
 The project adds five rows of its own, which the same run judges.
 
-| Row | Limit | tt | Worst (where) | Bench | Status |
+| Row | Limit | Figure (where) | Bench | Sections | Status |
 |---|---|---|---|---|---|
-| headroom of every current source, mirror and pair | at least 50 mV | -116 mV (85 C) | -269 mV (fs, -20 C) | headroom | missed |
-| cmfb_dc_gain | at least 30 dB | 32.4 dB | 4.2 dB (fs) | cmfb | missed at ff and fs |
-| power_corners | at most 2.64 mW | 1.43 mW | 2.18 mW (ff) | power | met |
-| common_mode_f90 | at most 6 % | 4.69 % (-20 C, 1.08 V) | 6.57 % (ss, 85 C, 1.08 V) | ac | missed at ss |
-| common_mode_flatness | at most 0.4 dB | 0.63 dB (-20 C, 1.32 V) | 1.22 dB (ss, 85 C, 1.08 V) | ac | missed |
-
-At tt the trim settles on FCODE 15 and RCODE 7, and both sections' 90-degree frequencies read 4.991 MHz. The corners trim from FCODE 7 (ff) to 25 (ss) and RCODE 3 (ss) to 11 (ff). The tap's flat gain is -12.5 dB and the buffer's lag 1.21 degrees at 5 MHz (ac bench, tt).
+| headroom | at least 50 mV | -210 mV at fs, -20 C | headroom | schematic | missed |
+| cmfb_dc_gain |  | not measured | cmfb | schematic | missed |
+| power_corners |  | not yet read from that run when this was written | power | extracted | not yet read |
+| common_mode_f90 | at most 6 % | 3.87 % at tt, 85 C, 1.32 V | ac | extracted | met |
+| common_mode_flatness | at most 0.4 dB | 0.79 dB at ff, -20 C, 1.32 V | ac | extracted | missed |
 
 ## 7 Rows not yet met
 
-The rows below stand in `signoff/pending`, each with its best figure and at least three recorded attempts in the design notes.
+The rows below stand in `signoff/pending`, each with its figure and the design notes that record the attempts.
 
-| Row | Best figure | Cause |
+| Row | Figure | Cause, in short |
 |---|---|---|
-| thd | -39.5 dBc at sf, -20 C, 1.08 V | cold, the M1 pair's overdrive falls under the constant-gm bias, and at a section gain of 0.5 its third harmonic rises against the fundamental |
-| noise_typical | 293.7 uVrms at tt | the shared Mx well is an AC ground, so each section's flat gain is 0.5 and section 2 is referred through section 1's loss |
-| noise_slow_hot | 337.2 uVrms at ss, 85 C, 1.08 V | as noise_typical |
-| headroom | -269 mV at fs, -20 C, 1.08 V | the loop's well driver and mirror leave saturation where the well runs out of range, and hot at 1.08 V the M1 tail keeps -76 mV |
-| cmfb_dc_gain | 4.2 dB at fs, -20 C, 1.08 V | the loop sits at an end of the well's range there |
-| common_mode_f90 | 6.57 % at ss, 85 C, 1.08 V | the centred trim leaves the low side no room once the M1 tail leaves saturation at VCM + 30 mV |
-| common_mode_flatness | 1.22 dB at ss, 85 C, 1.08 V | the well setting moves Mx's body effect, so a 30 mV common-mode step changes the section gain |
+| thd | -34.5 dBc at sf | M2's current swings 95 to 115 % of its bias peak to peak cold at 50 mV peak, and the split wells raise the section gain that feeds section 2 |
+| noise_typical | 200.2 uVrms at tt | the drawn section's wiring (216 fF between GP and GN, 218 fF between OUTP and OUTN, 100 fF from each G to the other output) lowers each section's flat gain on the extracted netlist, so section 2 and the buffer are referred through less gain |
+| noise_slow_hot | 208 uVrms at ss, 85 C | as noise_typical |
+| cmfb_phase_margin | not measured | the wells sit at the top of their range there and section 1's loop gain is -0.4 dB, so no margin is measured |
+| headroom | -210 mV at fs, -20 C | the loop's well driver leaves saturation where the wells' span runs past the window, at the cold floor (fs, tt, ss) and the hot top at 1.08 V |
+| cmfb_dc_gain | not measured | the loop sits near an end of the wells' range at fs, -20 C, FCODE 0 and at ff, 85 C, FCODE 31 |
+| common_mode_flatness | 0.79 dB at ff, -20 C, 1.32 V | a 30 mV common-mode step moves the output node, and through the sinks' and the copy's output conductance of 12 to 20 % of gm2, the gain ratio |
 
 ## 8 Section model
 
-The section model (`retlag/model.py`) solves the three node equations of one section, at the sensor's G node, the output and the mirror, with the parameters of Retlag Architecture, section 3.1 and the corrections of the allpass paper's section 4 (gmb2, Cgd1 and Co). The model bench takes every parameter from the operating point of section 1 in the tap at the codes of reset (FCODE 16, RCODE 8), on the extracted netlist, and compares the model with section 1's own AC response in the same run. Its agreement at each corner is given below (`signoff sim signoff/retlag.toml model --corner X` at commit 811da0f; the whole run at 548af78 gave the same errors).
-
-| Corner | f90 model | f90 transistors | Error | Flat gain model / transistors | Noise model / transistors |
-|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 5.127 MHz | 5.104 MHz | 0.44 % | 0.5005 / 0.5002 | 273 / 287 uVrms |
-| ss, 1.08 V, -20 C | 4.817 MHz | 4.796 MHz | 0.44 % | 0.5544 / 0.5541 | 219 / 253 uVrms |
-| ff, 1.32 V, 85 C | 5.559 MHz | 5.534 MHz | 0.44 % | 0.5126 / 0.5119 | 279 / 289 uVrms |
-| sf, 1.08 V, -20 C | 4.998 MHz | 4.976 MHz | 0.45 % | 0.5199 / 0.5196 | 239 / 258 uVrms |
-| fs, 1.08 V, -20 C | 5.098 MHz | 5.077 MHz | 0.42 % | 0.4875 / 0.4871 | 260 / 277 uVrms |
-
-The model's noise refers section 1's own output noise through the model's gain and counts section 2 alike. It leaves out the buffer, which gives the rest of the transistors' figure. These noise figures are at the codes of reset, not the trimmed codes of the noise rows.
+The section model (`retlag/model.py`) solves the three node equations of one section, at the sensor's G node, the output and the mirror, with the parameters of Retlag Architecture, section 3.1 and the corrections of the allpass paper's section 4 (Cgd1 and Co; gmb2 is zero, since each M2 has its bulk on its source). The model bench takes every parameter from the operating point of section 1 in the tap at the codes of reset (FCODE 16, RCODE 8), on the extracted netlist, with each sensor well folded into the other nodes as a capacitive divider, and compares the model with section 1's own AC response in the same run. Over the five corners the model lies within not yet read from that run when this was written of the transistors on f90 (model bench in the whole run). The model's noise still leaves out the buffer.
 
 ## 9 Typical curves
 
-The plots below are drawn by `doc/plots.py` from the runs that `make datasheet` makes, with both sections extracted. Each names its bench and corner in its caption.
+The plots below are drawn by `doc/plots.py` from the runs that `make datasheet` makes, with both sections extracted. Each names its bench and corner in its caption. The five curves below were drawn from revision 2 of the section and have not been redrawn on revision 3; `make datasheet` redraws them. The layout of section 10 is revision 3's.
 
 The tap's response after trim at tt is shown below. Each section turns 90 degrees at 5 MHz and the tap 180 degrees, with a flat gain of -12.5 dB.
 
@@ -166,6 +155,6 @@ The codes that the trim chooses at each process are shown below. FCODE runs from
 
 ## 10 Layout
 
-The section with its common-mode loop is drawn by `layout/section.py` in 197.5 um by 289.9 um and placed twice. It passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/section.toml`).
+The section with its common-mode loop is drawn by `layout/section.py` in 246.8 um by 476.2 um and placed twice. Each sensor follower sits with its bootstrap capacitor in its own n-well and guard, each M2 in its own isolated p-well on a shared nBuLay, and the feed resistors of the wells are a matched rhigh pair with dummies. It passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/section.toml`).
 
 ![Drawn section](section_layout.png)

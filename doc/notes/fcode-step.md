@@ -14,4 +14,4 @@ The finer step did not hold the row. Once I02 was raised for the wells' floor (d
 | half the buffer lag | 1.67 deg | 1.11 % (ss) | 0.90 (36 of 40) |
 | none of the lag | 1.67 deg | 1.48 % (fs) | not run |
 
-Half the lag meets the function row but misses trim_yield, which is a binding row of the specification, so the whole lag stays in the target. The remaining error is the buffer's lag of 1.2 degrees plus about 1.4 degrees that the 100 mVpp transient adds against the small-signal response. That part comes from M2's current swing, 51 to 122 % of its bias peak to peak over the crossings (sensor bench), the same cause as THD (design note on THD with the split wells), so the row stays in the pending list.
+Half the lag meets the function row but misses trim_yield, which is a binding row of the specification, so the whole lag stays in the target. The remaining error is the buffer's lag of 1.2 degrees plus about 1.4 degrees that the 100 mVpp transient adds against the small-signal response. That part comes from M2's current swing, 51 to 122 % of its bias peak to peak over the crossings (sensor bench), the same cause as THD (design note on THD with the split wells). On the extracted sections the trim at tt reads the phase of -H at +0.54 degrees against its target of -1.2 degrees (tap bench's trim at 7d26920), so the tap's small-signal lag is 179.5 degrees and the transient's extra lag brings it near 180 degrees; the row is judged there by the whole run.

@@ -23,6 +23,6 @@ With I02 raised and Mx at W 200 um the loop at fs, -20 C, 1.08 V, FCODE 0 still 
 | W 300 um (kept) | 10.4 dB, 106 degrees | 1.6 dB, 147 degrees |
 | W 400 um | 21.0 dB, 90 degrees | -3.9 dB, no crossover |
 
-A wider Mx needs less forward setting, which lifts the cold floor and takes the hot top nearer VDD. At W 300 um every loop crosses over at every corner, and the two ends share what is left of the window.
+A wider Mx needs less forward setting, which lifts the cold floor and takes the hot top nearer VDD. At W 300 um every loop crossed over at every corner, and the two ends shared what is left of the window. Once the floating capacitor and the tail were resized for the drawn section's wiring, section 1's loop at ff, 85 C, 1.32 V, FCODE 31 fell to -0.4 dB with no crossover, while fs, -20 C, FCODE 0 rose to 14.5 dB (cmfb bench, schematic, at the commit that resized them), so cmfb_phase_margin stands in the pending list; a width between 200 and 300 um would share the window between the two ends again, and was not run.
 
 The sensor bench over the 80 crossings (`make sensor`, schematic, as built) gives the setting from -473 mV (fs, -20 C, 1.32 V, FCODE 0) to +416 mV (sf, 85 C, 1.32 V, FCODE 31). The spare at the floor is under 20 % of the range at 29 crossings, the worst -36 % at fs, -20 C, 1.08 V, FCODE 0, VCM - 30 mV, and at the top under 20 % at 11 crossings, the worst 2.7 % at sf, 85 C, 1.08 V, FCODE 31, VCM + 30 mV. The common-mode error is within 5 mV at 57 crossings and reaches -42.4 mV at that top crossing and +10.0 mV at fs, -20 C. These crossings stay in the project's rows (headroom, cmfb_dc_gain, common_mode_flatness) with their figures.
