@@ -23,9 +23,20 @@ layout: deps
 rules: layout
 	$(PYTHON) layout/kitrules.py build/layout/section.gds section
 
-# Main job: trim and characterise the tap at typical
+# Main job: trim and characterise the tap at typical. signoff sim exits 1 for
+# a missed row and for a run that gave no figure alike, so its table tells the
+# two apart: a finished run with missed rows exits 0, any other end fails.
+TYPICAL_RUNS := build/typical
+
 tap: layout
-	$(SIGNOFF) sim signoff/retlag.toml $(TYPICAL) --corner tt --samples 0
+	@$(SIGNOFF) sim signoff/retlag.toml $(TYPICAL) --corner tt --samples 0 --out $(TYPICAL_RUNS); \
+	status=$$?; table=$(TYPICAL_RUNS)/spec/table.md; \
+	if [ $$status -eq 0 ]; then exit 0; fi; \
+	if [ $$status -ne 1 ] || [ ! -s $$table ]; then \
+		echo "make tap: FAILED, signoff sim exited $$status"; exit 2; fi; \
+	if awk -F'|' 'NR > 2 && $$9 !~ /^ *(met|missed)/' $$table | grep -q .; then \
+		echo "make tap: FAILED, a row has no figure (see $$table)"; exit 2; fi; \
+	echo "make tap: finished; the rows marked missed are open in signoff/pending"
 
 # Tests, the kit rules, then every configuration whole
 check: test rules signoff

@@ -9,11 +9,11 @@ import numpy as np
 
 from retlag import measure
 from retlag.trim import TrimError
-from tapsim import SimulationError, control, fixture, printed, simulate, table, trim, conditions, bits
+from tapsim import ALIVE, Session, SimulationError, alive, control, fixture, printed, simulate, table, trim, conditions, bits
 
 F90_LIMIT_PCT = 2.0
 FLATNESS_LIMIT_DB = 0.4
-COMMON_OFFSETS = (-0.03, 0.03)
+COMMON_SWEEPS = (("ac_cmminus", -0.03), ("ac_cmplus", 0.03))
 
 
 def report(name, value):
@@ -44,9 +44,12 @@ def trimmed(run, binned_is_a_miss=False):
 # ac: section 90-degree frequencies and tap flatness
 # ----------------------------------------------------------------------------
 
-def sweep(run, name, codes, common_offset=0.0):
+def sweep(run, session, name, common_offset):
+    """Section and tap responses from one AC sweep with the input common mode
+    moved by common_offset; the operating point's reference current and VCM,
+    which must be the live state's."""
     analyses = [
-        "op",
+        f"alter vcmoff dc={common_offset:g}",
         "ac dec 40 100k 30meg",
         "let vin = v(inp) - v(inn)",
         "let s1 = (v(xdut.s1p) - v(xdut.s1n)) / vin",
@@ -54,10 +57,17 @@ def sweep(run, name, codes, common_offset=0.0):
         "let tap = (v(outp) - v(outn)) / vin",
         "let buffer = (v(outp) - v(outn)) / (v(xdut.s2p) - v(xdut.s2n))",
         f"wrdata {name}.dat real(s1) imag(s1) real(s2) imag(s2) real(tap) imag(tap) real(buffer) imag(buffer)",
+        *ALIVE,
     ]
-    simulate(run, name, fixture(run, codes.fcode, codes.rcode, common_offset=common_offset) + control(analyses))
+    output = session.command(analyses)
     frequency, columns = table(run["folder"] / f"{name}.dat", 8)
-    return frequency, [columns[index] + 1j * columns[index + 1] for index in range(0, 8, 2)]
+    return frequency, [columns[index] + 1j * columns[index + 1] for index in range(0, 8, 2)], alive(output, name)
+
+
+def report_alive(reads):
+    iref, vcm = reads
+    report("op_iref_ua", iref)
+    report("op_vcm_v", vcm)
 
 
 def ac():
@@ -67,7 +77,15 @@ def ac():
         report("meets", 0)
         return
 
-    frequency, (first, second, tap, buffer) = sweep(run, "ac", codes)
+    session = Session(run, "ac", fixture(run, codes.fcode, codes.rcode))
+    try:
+        sweeps = {label: sweep(run, session, label, offset)
+                  for label, offset in (("ac", 0.0), *COMMON_SWEEPS)}
+    finally:
+        session.close()
+
+    frequency, (first, second, tap, buffer), reads = sweeps["ac"]
+    report_alive(reads)
     errors = [measure.f90_error_pct(measure.f90_hz(frequency, section)) for section in (first, second)]
     ripple = measure.ripple_db(frequency, tap)
     for error in errors:
@@ -81,9 +99,8 @@ def ac():
 
     # Input common mode at the edges of its range
     shifted, flatness = [], []
-    for offset in COMMON_OFFSETS:
-        label = f"ac_cm{'minus' if offset < 0 else 'plus'}"
-        frequency, (first, second, tap, _) = sweep(run, label, codes, offset)
+    for label, _ in COMMON_SWEEPS:
+        frequency, (first, second, tap, _), _ = sweeps[label]
         shifted += [measure.f90_error_pct(measure.f90_hz(frequency, section)) for section in (first, second)]
         flatness.append(measure.ripple_db(frequency, tap))
     report("f90_cm_error_pct", max(shifted))
@@ -96,8 +113,12 @@ def ac():
 
 THD_HZ = 2e6
 THD_AMPLITUDE = 0.05
-THD_PERIODS = 12
 THD_MEASURED = 4
+# The transient starts from the operating point with the tone at its zero
+# crossing. The sections settle in a few of their 32 ns time constants, and
+# the first period carries that start; the measured periods follow it.
+THD_SETTLE = 1
+THD_PERIODS = THD_SETTLE + THD_MEASURED
 
 
 def thd_amplitude():
@@ -125,10 +146,12 @@ def thd():
         f"tran 0.5n {stop:g} 0 0.5n",
         "let vout = v(outp) - v(outn)",
         "wrdata thd.dat vout",
+        *ALIVE,
     ]
-    simulate(run, "thd", fixture(run, codes.fcode, codes.rcode, stimulus=stimulus) + control(analyses))
-    time, (output,) = table(run["folder"] / "thd.dat", 1)
-    report("thd_dbc", measure.thd_dbc(time, output, THD_HZ, periods=THD_MEASURED))
+    output = simulate(run, "thd", fixture(run, codes.fcode, codes.rcode, stimulus=stimulus) + control(analyses))
+    report_alive(alive(output, "thd"))
+    time, (vout,) = table(run["folder"] / "thd.dat", 1)
+    report("thd_dbc", measure.thd_dbc(time, vout, THD_HZ, periods=THD_MEASURED))
 
 
 # ----------------------------------------------------------------------------
@@ -169,12 +192,12 @@ def noise():
     run = conditions()
     codes = trimmed(run)
     analyses = [
-        "op",
         "ac lin 1 1meg 1meg",
         "let flat = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
         "let section1 = db((v(xdut.s1p) - v(xdut.s1n)) / (v(inp) - v(inn)))",
         "let section2 = db((v(xdut.s2p) - v(xdut.s2n)) / (v(xdut.s1p) - v(xdut.s1n)))",
         "print flat section1 section2",
+        *ALIVE,
         "noise v(outp, outn) vsig dec 40 100k 30meg 1",
         "setplot noise1",
         "wrdata noise.dat inoise_spectrum",
@@ -182,6 +205,7 @@ def noise():
         "write generators.raw",
     ]
     output = simulate(run, "noise", fixture(run, codes.fcode, codes.rcode) + control(analyses))
+    report_alive(alive(output, "noise"))
     frequency, (density,) = table(run["folder"] / "noise.dat", 1)
     report("vin_uvrms", measure.integrated_uvrms(frequency, density))
     report("flat_gain_db", printed(output, "flat"))
@@ -201,7 +225,10 @@ def noise():
 # ----------------------------------------------------------------------------
 # power: idle supply power from a transient
 # ----------------------------------------------------------------------------
+# A failed operating point can turn silently into a transient one, so the idle
+# current is the mean of a transient that starts from the operating point.
 
+POWER_STEP = 20e-9
 POWER_STOP = 2e-6
 POWER_FROM = 1e-6
 
@@ -210,46 +237,53 @@ def power():
     run = conditions()
     codes = trimmed(run)
     analyses = [
-        f"tran 2n {POWER_STOP:g}",
+        f"tran {POWER_STEP:g} {POWER_STOP:g} 0 {POWER_STEP:g}",
         "wrdata power.dat i(vsupply)",
+        *ALIVE,
     ]
-    simulate(run, "power", fixture(run, codes.fcode, codes.rcode) + control(analyses))
+    output = simulate(run, "power", fixture(run, codes.fcode, codes.rcode) + control(analyses))
+    report_alive(alive(output, "power"))
     time, (current,) = table(run["folder"] / "power.dat", 1)
     report("power_mw", measure.mean_power_mw(time, current, run["vdd"], POWER_FROM, POWER_STOP))
     report("supply_ua", abs(np.mean(current[time >= POWER_FROM])) * 1e6)
 
 
 # ----------------------------------------------------------------------------
-# tap: whole tap from power-up with a 5 MHz tone
+# tap: whole tap with a 5 MHz tone, from the operating point
 # ----------------------------------------------------------------------------
+# The start-up guard leaves the tap one DC state (Retlag Architecture, section
+# 3.3), which the startup bench shows with the power-up ramps, so this bench
+# starts from the operating point and checks that it is the live one. The
+# tone's lag is read over the last TAP_PERIODS periods, after TAP_SETTLE of
+# settling from the tone's start.
 
 TONE_HZ = 5e6
-RAMP = 1e-6
-TAP_STOP = 40e-6
+TAP_SETTLE = 1e-6
 TAP_PERIODS = 10
+TAP_STOP = TAP_SETTLE + TAP_PERIODS / TONE_HZ
 
 
 def tap_record(run, name, fcode, rcode):
-    # Supply and code pins rise together from zero
-    supply = f"pwl 0 0 {RAMP:g} {{vdd}}"
-    pins = lambda level: f"pwl 0 0 {RAMP:g} {{vdd*{level}}}"
     stimulus = f"sin(0 {THD_AMPLITUDE} {TONE_HZ:g})"
     analyses = [
-        f"tran 1n {TAP_STOP:g} 0 1n uic",
+        f"tran 1n {TAP_STOP:g} 0 1n",
         "let vin = v(inp) - v(inn)",
         "let vout = v(outp) - v(outn)",
         f"wrdata {name}.dat vin vout",
+        *ALIVE,
     ]
-    text = fixture(run, fcode, rcode, supply=supply, codes=pins, stimulus=stimulus)
-    simulate(run, name, text + control(analyses))
+    output = simulate(run, name, fixture(run, fcode, rcode, stimulus=stimulus) + control(analyses))
+    reads = alive(output, name)
     time, (vin, vout) = table(run["folder"] / f"{name}.dat", 2)
-    return measure.phase_lag_error_deg(time, vin, vout, TONE_HZ, TAP_PERIODS)
+    return measure.phase_lag_error_deg(time, vin, vout, TONE_HZ, TAP_PERIODS), reads
 
 
 def tap():
     run = conditions()
     codes = trimmed(run)
-    report("phase_error_deg", tap_record(run, "tap", codes.fcode, codes.rcode))
+    error, reads = tap_record(run, "tap", codes.fcode, codes.rcode)
+    report_alive(reads)
+    report("phase_error_deg", error)
 
 
 def neighbours():
@@ -258,7 +292,7 @@ def neighbours():
     codes = trimmed(run)
     for step, label in ((-1, "below"), (0, "trimmed"), (1, "above")):
         fcode = min(max(codes.fcode + step, 0), 31)
-        report(f"phase_error_{label}_deg", tap_record(run, f"tap_{label}", fcode, codes.rcode))
+        report(f"phase_error_{label}_deg", tap_record(run, f"tap_{label}", fcode, codes.rcode)[0])
 
 
 BENCHES = {"ac": ac, "thd": thd, "noise": noise, "power": power, "tap": tap, "neighbours": neighbours}
