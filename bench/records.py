@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import json
 import math
 import os
 import re
@@ -15,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from modelbench import CAPACITANCES, CONDUCTANCES
 from retlag import blockrun, model, runs
 from retlag.trim import FCODE_TOP, PHASE_HZ
 
@@ -35,10 +37,6 @@ K_OVER_Q    = 8.617333e-5        # V/K
 PARTS         = 1000
 MISMATCH_SEED = 1234
 YIELD_CORNERS = ["ss", "tt"]
-
-# The trim_yield row's own figure from its 40 transistor-level samples at ss,
-# 1.2 V, 27 C (Retlag datasheet, section 6)
-SIGNOFF_YIELD = (40, 40)
 
 NOISE_POINTS_MHZ = [0.2, 0.5, 1, 2, 5, 10, 20]
 
@@ -62,12 +60,16 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def limit(row):
+def spec_row(row):
     limits = tomllib.loads(LIMITS.read_text())
     for spec in limits.get("spec", []):
         if spec["name"] == row:
-            return spec["max"]
+            return spec
     raise RecordError(f"the specification has no row {row}")
+
+
+def limit(row):
+    return spec_row(row)["max"]
 
 
 class Simulation:
@@ -167,16 +169,15 @@ def table(header, rows):
 # Section model from a model bench run
 # ---------------------------------------------------------------------------
 
-PARAMETERS = {"gm1": 1, "gm2": 1, "gmb2": 1, "gm_x": 1, "a_x": 1, "g_o": 1, "g_g": 1,
-              "K": 1, "K_eff": 1, "C_pf": 1e-12, "C_out_pf": 1e-12, "Cgd1_pf": 1e-12,
-              "Co_pf": 1e-12, "Cg_pf": 1e-12, "Cgx_pf": 1e-12, "f_mirror_mhz": 1e6}
+PARAMETERS = {**{name: 1 for name in CONDUCTANCES}, **{f"{name}_pf": 1e-12 for name in CAPACITANCES},
+              "f_mirror_mhz": 1e6, "f_well_khz": 1e3}
 
 
 def printed_section(values):
     """model.Section from the parameters that the model bench printed."""
     fields = {}
     for name, scale in PARAMETERS.items():
-        key = re.sub(r"_(pf|mhz)$", "", name)
+        key = re.sub(r"_(pf|mhz|khz)$", "", name)
         fields[key] = values[f"par_{name}"][0] * scale
     section = model.Section(**fields)
     rebuilt, printed = model.f90_hz(section), values["f90_model_mhz"][0] * 1e6
@@ -325,16 +326,27 @@ class OutputNode:
 # ---------------------------------------------------------------------------
 
 def trim_readings(folder):
-    """(fcode, rcode) to the phase of -H at 5 MHz of each trim measurement."""
+    """(fcode, rcode) to the phase of -H at 5 MHz of each trim measurement.
+
+    The run's trim.json names the folder of the trim that the run shares and
+    lists its measurements in order, and trimNN.dat holds the NNth one.
+    """
+    try:
+        record = json.loads((folder / "trim.json").read_text())
+        shared, measured = Path(record["folder"]), record["measured"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise RecordError(f"{folder.name}: trim.json is missing or unreadable ({error})") from None
     readings = {}
-    for deck in sorted(folder.glob("trim*.sp")):
-        codes = re.search(r"FCODE (\d+), RCODE (\d+)", deck.read_text().splitlines()[0])
-        log = deck.with_suffix(".log").read_text()
-        real, imag = (re.search(rf"(?m)^{name} = (\S+)", log) for name in ("hr0", "hi0"))
-        if not (codes and real and imag):
-            raise RecordError(f"{deck.name} holds no codes or no 5 MHz reading")
-        response = complex(float(real[1]), float(imag[1]))
-        readings[int(codes[1]), int(codes[2])] = float(np.angle(-response, deg=True))
+    for index, (fcode, rcode) in enumerate(measured, 1):
+        path = shared / f"trim{index:02d}.dat"
+        try:
+            frequency, (real, imag) = runs.wrdata(path, 2)
+        except runs.RunError as error:
+            raise RecordError(str(error)) from None
+        row = np.flatnonzero(np.isclose(frequency, PHASE_HZ, rtol=1e-9, atol=0))
+        if len(row) != 1:
+            raise RecordError(f"{path.name} holds no reading at {PHASE_HZ / 1e6:g} MHz")
+        readings[int(fcode), int(rcode)] = float(np.angle(-complex(real[row[0]], imag[row[0]]), deg=True))
     return readings
 
 
@@ -395,6 +407,9 @@ def record_yield():
                                                 "f90_section2_mhz", "trim_failed"])
         constants = kit_mismatch()
         f90_limit = limit("f90_trimmed")
+        yield_row = spec_row("trim_yield")
+        if not {"samples", "min"} <= set(yield_row):
+            raise RecordError("the trim_yield row gives no sample count or no least share")
         results = {}
         for point in points:
             folder, values = bench[point]
@@ -433,11 +448,14 @@ def record_yield():
 
     point = points[0]
     node, trim, rcode, outcome = results[point]
-    passed, samples = SIGNOFF_YIELD
-    chance = (outcome["meets"] / PARTS) ** samples
-    body.append(f"The trim_yield row's transistor-level run gave {passed} of {samples} at ss, 1.2 V, 27 C. "
-                f"At the model's yield of {outcome['meets'] / PARTS:.3f}, a run of {samples} samples "
-                f"passes whole with a chance of {chance:.3f}.")
+    samples = yield_row["samples"]
+    needed = math.ceil(yield_row["min"] * samples - 1e-9)
+    share = outcome["meets"] / PARTS
+    chance = sum(math.comb(samples, count) * share ** count * (1 - share) ** (samples - count)
+                 for count in range(needed, samples + 1))
+    body.append(f"The trim_yield row draws {samples} mismatch samples at {label(point)} and needs {needed} "
+                f"of them. At the model's yield of {share:.3f}, {needed} or more pass with a chance of "
+                f"{chance:.3f}, and all {samples} with a chance of {share ** samples:.3f}.")
 
     body.append(f"The share of each device group in the sigma of I02 of one half at {label(point)} "
                 "is listed below, with its current, finger count and kit sigmas per finger.")
@@ -483,7 +501,8 @@ def record_temperature():
     command = "make record-temperature"
     points = [(corner, float(temp), 1.2) for corner in PROCESSES for temp in TEMPERATURES]
     try:
-        results = collect(simulation, "model", points, ["f90_model_mhz", "f90_transistors_mhz", "f90_error_pct"])
+        results = collect(simulation, "model", points, ["f90_model_mhz", "f90_transistors_mhz", "f90_error_pct",
+                                                        "flat_gain_error_pct"])
         bound = limit("model_f90")
     except (RecordError, OSError) as error:
         publish("temperature", failure(command, [simulation], time.monotonic() - started, at, error))
@@ -491,7 +510,8 @@ def record_temperature():
 
     body = [origin(command, [simulation], time.monotonic() - started, at)]
     body.append("Section 1's 90-degree frequency from the model and from the transistors at each "
-                "process and temperature is given below, at 1.2 V and the codes of reset.")
+                "process and temperature is given below, at 1.2 V and the codes of reset, with the error "
+                "of the model's flat section gain at 1 MHz.")
     rows, misses = [], []
     for point in points:
         _, values = results[point]
@@ -500,9 +520,9 @@ def record_temperature():
             misses.append(point)
         rows.append([point[0], f"{point[1]:g} C", f"{values['f90_model_mhz'][0]:.4f} MHz",
                      f"{values['f90_transistors_mhz'][0]:.4f} MHz", f"{error:.3f} %",
-                     "no" if error > bound else "yes"])
+                     "no" if error > bound else "yes", f"{values['flat_gain_error_pct'][0]:.3f} %"])
     body.append(table(["Process", "Temperature", "f90 model", "f90 transistors", "Error",
-                       f"Within {bound:g} %"], rows))
+                       f"Within {bound:g} %", "Flat gain error"], rows))
     worst = max(points, key=lambda point: results[point][1]["f90_error_pct"][0])
     least = min(points, key=lambda point: results[point][1]["f90_error_pct"][0])
     summary = (f"The error runs from {results[least][1]['f90_error_pct'][0]:.3f} % ({label(least)}) "
@@ -544,8 +564,8 @@ def record_noise():
         return 1
 
     body = [origin(command, simulations, time.monotonic() - started, at)]
-    body.append("The input-referred noise density of the model (both sections) and of the transistors "
-                "(the whole tap) is given below in nV/sqrt(Hz), at the codes of reset.")
+    body.append("The input-referred noise density of the model (both sections and the buffer) and of the "
+                "transistors (the whole tap) is given below in nV/sqrt(Hz), at the codes of reset.")
     header, rows = ["Frequency"], []
     for point in results:
         header += [f"Model, {label(point)}", f"Transistors, {label(point)}"]

@@ -11,8 +11,9 @@
 # Differential half circuit: INP, GP, OUTP, DP and the sensor well WP carry
 # the signal, their N-side twins carry its negative, and every other net
 # (supplies, tail, bias lines, the loop's level, the common-mode sense nodes)
-# is an AC ground. The well is folded into the other nodes as a capacitive
-# divider.
+# is an AC ground. A net inside a resistor chain moves with the chain's ends
+# in proportion to its place along it. The well is folded into the other
+# nodes as a capacitive divider.
 
 import math
 import re
@@ -34,6 +35,15 @@ SIGNAL = {"INP": ("IN", 1), "INN": ("IN", -1), "GP": ("G", 1), "GN": ("G", -1),
 WELL_PORTS = ("wp", "wn")
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RESISTOR_MODELS = {"rppd", "rhigh"}
+
+# End capacitance of the kit's rppd and rhigh to their body, which Magic does
+# not extract: ca (l + l_head) w / 2 + cp (l + l_head + w) on each end of a
+# piece without bends (subcircuits rppd and rhigh of the kit's
+# resistors_mod.lib). Along a 400 kOhm sense serpentine it puts about 25 fF
+# on each end, and the two on a section's output move f90 by about 0.3 %.
+RESISTOR_AREA_CAP      = 90e-6      # F/m^2
+RESISTOR_PERIMETER_CAP = 25e-12     # F/m
+RESISTOR_HEAD          = 0.86e-6    # m
 
 # Small-signal values that the bench prints for each transistor: the
 # conductances, the intrinsic charge derivatives c_xy = -dQx/dVy (x != y)
@@ -66,8 +76,8 @@ class Element:
     kind:   str                 # nmos, pmos, res or cap
     path:   str                 # instance path below the section, lower case
     nets:   tuple               # d g s b for a transistor, 1 2 for the others
-    width:  float = 0.0         # total width of a transistor, fingers and multiplier included
-    length: float = 0.0         # a transistor's length
+    width:  float = 0.0         # a transistor's total width (fingers and m included) or a resistor's
+    length: float = 0.0         # a transistor's or a resistor's length
     multiplier: float = 1.0     # a transistor's m
     value:  float = 0.0         # a capacitor's value
 
@@ -100,6 +110,12 @@ def subcircuits(text):
 
 def _parameters(words):
     return {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+
+
+def resistor_end_capacitance(width, length):
+    """Capacitance of one end of a kit resistor piece to its body."""
+    return (RESISTOR_AREA_CAP * (length + RESISTOR_HEAD) * width / 2
+            + RESISTOR_PERIMETER_CAP * (length + RESISTOR_HEAD + width))
 
 
 def flatten(text, top, ports, prefix):
@@ -143,7 +159,16 @@ def flatten(text, top, ports, prefix):
                                         width=spice_number(values["w"]) * multiplier,
                                         length=spice_number(values["l"]), multiplier=multiplier))
             elif model in RESISTOR_MODELS:
-                elements.append(Element("res", local, nets[:2]))
+                values = _parameters(words)
+                if len(nets) != 3 or "w" not in values or "l" not in values:
+                    raise BlockRunError(f"unreadable resistor {' '.join(words)!r}")
+                if spice_number(values.get("b", "0")) != 0:
+                    raise BlockRunError(f"{name} has bends, whose end capacitance is not modelled")
+                width, length = spice_number(values["w"]), spice_number(values["l"])
+                end = float(values.get("m", 1)) * resistor_end_capacitance(width, length)
+                elements.append(Element("res", local, nets[:2], width=width, length=length))
+                elements.extend(Element("cap", f"{local}.end{index}", (net, nets[2]), value=end)
+                                for index, net in enumerate(nets[:2], 1))
             elif model in cells:
                 inner_ports = cells[model][0]
                 if len(inner_ports) != len(nets):
@@ -178,10 +203,8 @@ def instance_nets(text, cell, instance, outer, prefix):
     raise BlockRunError(f"no instance {instance} in {cell or 'the deck'}")
 
 
-def tap_sections(netlist, deck, top):
-    """Both sections of the tap that a deck instances as xdut, each as the
-    nets its ports meet and its devices. netlist holds the section cell and
-    top the tap's."""
+def _tap(deck, top):
+    """The cell that the deck's xdut instances, and the nets its ports meet."""
     model_name, nets = instance_nets(deck, None, "xdut", {}, "")
     cells = subcircuits(top)
     if model_name not in cells:
@@ -189,11 +212,22 @@ def tap_sections(netlist, deck, top):
     tap_ports = [port.lower() for port in cells[model_name][0]]
     if len(tap_ports) != len(nets):
         raise BlockRunError("the deck's xdut does not match the top cell's ports")
-    outer = dict(zip(tap_ports, nets))
-    sections = subcircuits(netlist)
-    if "section" not in sections:
-        raise BlockRunError("the netlist holds no .subckt section")
-    section_ports = [port.lower() for port in sections["section"][0]]
+    return model_name, dict(zip(tap_ports, nets))
+
+
+def _cell_ports(netlist, cell):
+    cells = subcircuits(netlist)
+    if cell not in cells:
+        raise BlockRunError(f"the netlist holds no .subckt {cell}")
+    return [port.lower() for port in cells[cell][0]]
+
+
+def tap_sections(netlist, deck, top):
+    """Both sections of the tap that a deck instances as xdut, each as the
+    nets its ports meet and its devices. netlist holds the section cell and
+    top the tap's."""
+    model_name, outer = _tap(deck, top)
+    section_ports = _cell_ports(netlist, "section")
     found = []
     for instance in ("xsec1", "xsec2"):
         _, nets = instance_nets(top, model_name, instance, outer, "xdut")
@@ -202,6 +236,14 @@ def tap_sections(netlist, deck, top):
         junctions = [c for c in top_capacitors(top, model_name, outer, "xdut") if wells & set(c.nets)]
         found.append((ports, flatten(netlist, "section", ports, f"xdut.{instance}") + junctions))
     return found
+
+
+def tap_buffer(netlist, deck, top):
+    """The tap's output buffer, as the nets its ports meet and its devices."""
+    model_name, outer = _tap(deck, top)
+    _, nets = instance_nets(top, model_name, "xbuf", outer, "xdut")
+    ports = dict(zip(_cell_ports(netlist, "buffer"), nets))
+    return ports, flatten(netlist, "buffer", ports, "xdut.xbuf")
 
 
 def top_capacitors(text, cell, outer, prefix):
@@ -389,15 +431,33 @@ def _mos_conductance(own):
 
 
 def node_tables(half):
-    """Node tables of IN, G, OUT, DP and W from every device of the section."""
+    """Node tables of IN, G, OUT, DP and W from every device of the section.
+
+    The well's own row is kept beside the others, which have it folded in.
+    """
     nodes = {name: Node() for name in ("IN", "G", "OUT", "DP", "W")}
+    interior = chain_interior(half.elements, half.values)
+
+    def voltage(net):
+        """Signal nodes and weights that sum to a net's voltage; none for an AC ground."""
+        if net in interior:
+            start, end, share = interior[net]
+            return [(node, sign * weight) for terminal, weight in ((start, 1 - share), (end, share))
+                    for node, sign in [half.signal(terminal)] if node]
+        node, sign = half.signal(net)
+        return [(node, sign)] if node else []
 
     def place(own_net, other_net, table, amount):
-        own, own_sign = half.signal(own_net)
-        if own is None or own_sign < 0:
-            return                       # half circuit: the P side is written
-        other, sign = half.signal(other_net)
-        nodes[own].add(table, other or "ground", sign * amount if other else amount)
+        # A current into a net inside a chain leaves by the chain's ends in
+        # the shares of its voltage. Half circuit: the P side is written.
+        for own, share in voltage(own_net):
+            if share <= 0:
+                continue
+            others = voltage(other_net)
+            if not others:
+                nodes[own].add(table, "ground", share * amount)
+            for other, weight in others:
+                nodes[own].add(table, other, share * weight * amount)
 
     for element in half.elements:
         if element.kind in ("nmos", "pmos"):
@@ -430,15 +490,15 @@ def bootstrapped(nodes):
     """
     well = nodes.pop("W")
     own = well.capacitance.get("W", 0.0)
-    if own <= 0:
-        return nodes
-    follow = {node: -amount / own for node, amount in well.capacitance.items() if node not in ("W", "ground")}
-    for name, node in nodes.items():
-        node.well_follow = follow.get(name, 0.0)
-        for table in (node.conductance, node.capacitance):
-            into_well = table.pop("W", 0.0)
-            for other, k in follow.items():
-                table[other] = table.get(other, 0.0) + into_well * k
+    if own > 0:
+        follow = {node: -amount / own for node, amount in well.capacitance.items() if node not in ("W", "ground")}
+        for name, node in nodes.items():
+            node.well_follow = follow.get(name, 0.0)
+            for table in (node.conductance, node.capacitance):
+                into_well = table.pop("W", 0.0)
+                for other, k in follow.items():
+                    table[other] = table.get(other, 0.0) + into_well * k
+    nodes["W"] = well
     return nodes
 
 
@@ -449,6 +509,18 @@ def resistor_chains(elements, values):
     two pieces (and capacitors) meet is inside a chain. A dummy piece with
     both ends on one net carries nothing. Returns (end, end) -> ohms.
     """
+    return {(start, end): ohms for start, end, ohms, _ in _chains(elements, values)}
+
+
+def chain_interior(elements, values):
+    """Net inside a chain -> (start, end, share of the chain's resistance
+    from start to the net)."""
+    return {net: (start, end, part / ohms)
+            for start, end, ohms, inside in _chains(elements, values) for net, part in inside}
+
+
+def _chains(elements, values):
+    """(start, end, ohms, [(inner net, ohms from start)]) of every chain."""
     pieces = [e for e in elements if e.kind == "res" and e.nets[0] != e.nets[1]]
     touches = {}
     for element in elements:
@@ -457,23 +529,24 @@ def resistor_chains(elements, values):
         for net in element.nets:
             touches.setdefault(net, []).append(element)
     inner = lambda net: [e.kind for e in touches[net] if e.kind != "cap"] == ["res", "res"]
-    chains, used = {}, set()
+    chains, ends, used = [], set(), set()
     for piece in pieces:
         if piece.path in used or all(inner(net) for net in piece.nets):
             continue
         start = next(net for net in piece.nets if not inner(net))
-        net, current, ohms = start, piece, 0.0
+        net, current, ohms, inside = start, piece, 0.0, []
         while True:
             used.add(current.path)
             ohms += value(values, current, "r_ac")
             net = current.nets[1] if current.nets[0] == net else current.nets[0]
             if not inner(net):
                 break
+            inside.append((net, ohms))
             current = next(e for e in touches[net] if e.kind == "res" and e.path != current.path)
-        key = (start, net)
-        if key in chains or key[::-1] in chains:
+        if (start, net) in ends or (net, start) in ends:
             raise BlockRunError(f"two resistor chains join {start} and {net}")
-        chains[key] = ohms
+        ends.add((start, net))
+        chains.append((start, net, ohms, inside))
     if len(used) != len(pieces):
         raise BlockRunError(f"{len(pieces) - len(used)} resistor pieces are in no chain")
     return chains
@@ -483,22 +556,20 @@ def resistor_chains(elements, values):
 # Section parameters
 # ---------------------------------------------------------------------------
 
-def input_load(half, a_x):
-    """Conductance and capacitance that a section's input puts on the node
-    that drives it. Its Mx gates are bootstrapped by the follower, so G is
-    taken at a_x times the input; its output and diode nodes are taken as
-    still, which leaves out M1's small gate-drain current."""
+def input_port(half):
+    """The parameters of model.Section that describe a section's input as the
+    stage ahead sees it: g_in and C_in to ground, and C_ig, C_io and C_id to
+    the section's own G, output and diode node. Its well is folded in."""
     IN = node_tables(half)["IN"]
-    conductance = IN.conductance.get("IN", 0.0) + a_x * IN.conductance.get("G", 0.0)
-    capacitance = IN.capacitance.get("IN", 0.0) + a_x * IN.capacitance.get("G", 0.0)
-    return conductance, capacitance
+    couplings = {name: IN.coupling(node) for name, node in (("C_ig", "G"), ("C_io", "OUT"), ("C_id", "DP"))}
+    return dict(g_in=IN.conductance.get("IN", 0.0),
+                C_in=IN.capacitance.get("IN", 0.0) - sum(couplings.values()), **couplings)
 
 
-def section_parameters(half, load=(0.0, 0.0)):
-    """model.Section of one section's P half, with the next stage's load
-    (conductance, capacitance) on its output."""
+def section_parameters(half):
+    """model.Section of one section's P half, without the next stage."""
     nodes = node_tables(half)
-    G, OUT, DP = nodes["G"], nodes["OUT"], nodes["DP"]
+    G, OUT, DP, W = nodes["G"], nodes["OUT"], nodes["DP"], nodes["W"]
 
     gm1, gm2 = half.total("m1", "gm"), half.total("m2", "gm")
     # An M2 in its own p-well has its bulk on its source and no body effect
@@ -508,24 +579,32 @@ def section_parameters(half, load=(0.0, 0.0)):
     gm_k = half.total("mk", "gm")
     if min(gm1, gm2, gm_x, gm_k) <= 0 or not half.width("md"):
         raise BlockRunError("a transistor of the section is missing or carries no transconductance")
-    # The bootstrapped well takes k of G's swing off Mx's body term
-    G_x = gm_x + (1 - G.well_follow) * gmb_x + gds_x
+
+    # Sensor well: in the band it follows G by k and the input by a little,
+    # through Mx's gate-bulk capacitance, so Mx's body term at G shrinks to
+    # (1 - k) gmb_x and the input pulls G through gm_x plus its share of
+    # gmb_x. Below its corner the loop holds it through the feed resistor.
+    k = G.well_follow
+    G_x = gm_x + (1 - k) * gmb_x + gds_x
+    pull_x = -G.conductance.get("IN", 0.0)
+    C_w = W.capacitance.get("W", 0.0)
+    f_well = W.conductance.get("W", 0.0) / (2 * math.pi * C_w) if C_w > 0 else 0.0
 
     # Diode node: i_x, Mx's drain current, meets the diode and the removal
-    # sink there (g_dp). Mx's own gds_x feeds the diode voltage i_x / g_dp
-    # back into i_x, so the sensor's conductance at G falls by 1 + gds_x / g_dp.
+    # sink there (g_dp), and Mx's gds_x feeds the diode voltage back into i_x.
     g_dp = DP.conductance.get("DP", 0.0) - gds_x
     C_dp = DP.capacitance.get("DP", 0.0)
-    sensor = G_x / (1 + gds_x / g_dp)
 
     # G node: what leaves it other than through Mx
     g_g = G.conductance.get("G", 0.0) - G_x
-    # Output node: every conductance but M2's own transconductances
-    g_o = OUT.conductance.get("OUT", 0.0) - gm2 - gmb2 + load[0]
-    Co = OUT.capacitance.get("OUT", 0.0) - OUT.coupling("G") - OUT.coupling("IN") + load[1]
-    Cg = G.capacitance.get("G", 0.0) - G.coupling("OUT") - G.coupling("IN")
+    # Output node: every conductance but M2's own transconductances and the copy
+    g_o = OUT.conductance.get("OUT", 0.0) - gm2 - gmb2
+    Co = OUT.capacitance.get("OUT", 0.0) - sum(OUT.coupling(node) for node in ("G", "IN", "DP"))
+    Cg = G.capacitance.get("G", 0.0) - sum(G.coupling(node) for node in ("OUT", "IN", "DP"))
     return Section(gm1=gm1, gm2=gm2, gmb2=gmb2, C=G.coupling("OUT"), C_out=OUT.coupling("G"),
                    K=half.width("mk") / half.width("md"), K_eff=gm_k / g_dp,
-                   gm_x=sensor, a_x=gm_x / G_x, g_o=g_o, Cgd1=OUT.coupling("IN"), Co=Co,
-                   g_g=g_g, Cg=Cg, Cgx=G.coupling("IN"),
-                   f_mirror=g_dp / (2 * math.pi * C_dp) if C_dp > 0 else math.inf)
+                   gm_x=G_x, a_x=pull_x / G_x, gds_x=gds_x, g_well=k * gmb_x, f_well=f_well,
+                   g_o=g_o, Cgd1=OUT.coupling("IN"), Co=Co, g_g=g_g, Cg=Cg, Cgx=G.coupling("IN"),
+                   f_mirror=g_dp / (2 * math.pi * C_dp) if C_dp > 0 else math.inf, g_dp=g_dp,
+                   C_dx=DP.coupling("IN"), C_dg=DP.coupling("G"), C_do=DP.coupling("OUT"),
+                   C_gd=G.coupling("DP"), C_od=OUT.coupling("DP"))

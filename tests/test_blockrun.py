@@ -34,7 +34,14 @@ DEVICES = {
     "x10": {"gds": 5e-6},
     "x20": {"gm": 1.0, "gds": 1.0},
 }
-RESISTANCES = {"x11": 200e3, "x12": 200e3, "x13": 1e3}
+RESISTANCES = {"x11": 200e3, "x12": 200e3, "x13": 1e3, "x14": 4e6}
+
+# Each end of a kit resistor piece of W 0.5 um: 90 aF/um^2 on half its area
+# with the 0.86 um head, and 25 aF/um on its perimeter. L 385 um gives
+# 8.68185 + 9.6590 = 18.34085 fF and L 1400 um 31.51935 + 35.034 = 66.55335 fF.
+END_385 = 18.34085e-15
+END_1400 = 66.55335e-15
+FEED = "x14  WP    LEVEL VSS   rhigh w=0.5u l=1400u\n"
 
 
 def elements():
@@ -77,6 +84,9 @@ def test_flatten_names_devices_below_the_instance():
     assert found["xsec.x1"].length == pytest.approx(1e-6)
     assert found["xsec.x11"].nets == ("outp", "xsec.mid")
     assert found["xsec.c1"].value == pytest.approx(0.1e-12)
+    assert found["xsec.x11.end1"].nets == ("outp", "vss")
+    assert found["xsec.x11.end1"].value == pytest.approx(END_385, rel=1e-6)
+    assert found["xsec.x11.end2"].nets == ("xsec.mid", "vss")
     assert blockrun.osdi_name(found["xsec.x2"]) == "n.xsec.x2.nsg13_lv_nmos"
     assert blockrun.osdi_name(found["xsec.x11"]) == "n.xsec.x11.nr1"
 
@@ -104,6 +114,20 @@ def test_sense_resistor_chain_and_dummy():
     assert chains == {("outp", "xsec.cmout"): pytest.approx(400e3)}
 
 
+def test_net_inside_a_chain_has_its_place():
+    # 100 kOhm from OUTP to MID and 200 kOhm on to CMOUT
+    found = elements()
+    values = printed_values(found)
+    values["@n.xsec.x11.nr1[r_ac]"] = 100e3
+    assert blockrun.chain_interior(found, values) == {"xsec.mid": ("outp", "xsec.cmout", pytest.approx(1 / 3))}
+
+
+def test_bent_resistor_is_refused():
+    bent = NETLIST.replace("rppd  w=0.5u l=385u", "rppd  w=0.5u l=385u b=2", 1)
+    with pytest.raises(BlockRunError, match="bends"):
+        blockrun.flatten(bent, "section", PORTS, PREFIX)
+
+
 # ---------------------------------------------------------------------------
 # Section parameters, worked by hand
 # ---------------------------------------------------------------------------
@@ -119,20 +143,54 @@ def test_section_parameters_by_hand():
     g_dp = 200e-6 + 10e-6 + 5e-6
     assert section.K == pytest.approx(1.0)
     assert section.K_eff == pytest.approx(200e-6 / g_dp)        # 0.93023
-    # Well: 0.9 pF to G and 0.1 pF to ground, so it follows G by k = 0.9
-    # and Mx keeps a tenth of its body term
-    G_x = 1.5e-3 + 0.1 * 0.3e-3 + 20e-6
-    assert section.gm_x == pytest.approx(G_x / (1 + 20e-6 / g_dp))
-    assert section.gm_x == pytest.approx(1.41809e-3, rel=1e-5)
+    assert section.g_dp == pytest.approx(g_dp)
+    # Well: 0.9 pF to G and 0.1 pF to ground, so it follows G by k = 0.9,
+    # Mx keeps a tenth of its body term, and with no feed it is never held
+    assert section.gm_x == pytest.approx(1.5e-3 + 0.1 * 0.3e-3 + 20e-6)
+    assert section.gds_x == pytest.approx(20e-6)
     assert section.a_x == pytest.approx(1.5 / 1.55)
+    assert section.g_well == pytest.approx(0.9 * 0.3e-3)
+    assert section.f_well == 0.0
     assert section.f_mirror == pytest.approx(g_dp / (2 * math.pi * 0.2e-12))
     # Capacitor: 4 pF from G, 3.8 pF from the output; to ground, 0.1 pF from
     # G and the well's 0.9 pF and 0.1 pF in series
     assert section.C == pytest.approx(4e-12)
     assert section.C_out == pytest.approx(3.8e-12)
     assert section.Cg == pytest.approx(0.1e-12 + 0.09e-12)
-    assert section.Co == pytest.approx(0.0, abs=1e-18)
+    # Output: the sense chain's end at OUTP whole, and the two ends at its
+    # middle, which moves by half, a quarter
+    assert section.Co == pytest.approx(END_385 + 2 * END_385 / 4, rel=1e-6)
+    assert section.Co == pytest.approx(27.511e-15, rel=1e-4)
     assert section.g_g == pytest.approx(7e-6)
+    assert section.C_dx == section.C_dg == section.C_do == section.C_gd == section.C_od == 0
+
+
+def test_feed_resistor_sets_the_well_corner():
+    # 4 MOhm to the loop, and the feed's own 66.55 fF at the well: the well
+    # holds 1.06655 pF, so k = 0.84384 and f_well = 1 / (2 pi 4 MOhm
+    # 1.06655 pF) = 37.306 kHz
+    found = blockrun.flatten(NETLIST.replace("c1   GP", FEED + "c1   GP"), "section", PORTS, PREFIX)
+    section = blockrun.section_parameters(blockrun.Half(found, PORTS, printed_values(found)))
+    own = 1e-12 + END_1400
+    assert section.f_well == pytest.approx(1 / (2 * math.pi * 4e6 * own), rel=1e-6)
+    assert section.f_well == pytest.approx(37.306e3, rel=1e-4)
+    assert section.g_well == pytest.approx(0.9e-12 / own * 0.3e-3, rel=1e-6)
+    assert section.g_well == pytest.approx(0.84384 * 0.3e-3, rel=1e-4)
+
+
+def test_input_port_by_hand():
+    # M1 and Mx overlaps: input to the tail 0.3 pF, to the output 0.05 pF,
+    # to G 0.5 pF and to the diode node 0.1 pF
+    found = elements()
+    values = printed_values(found)
+    for device, name, amount in (("x1", "cgsol", 0.3e-12), ("x1", "cgdol", 0.05e-12),
+                                 ("x4", "cgsol", 0.5e-12), ("x4", "cgdol", 0.1e-12)):
+        values[f"@n.xsec.{device}.nsg13_lv_pmos[{name}]"] = amount
+    port = blockrun.input_port(blockrun.Half(found, PORTS, values))
+    assert port == pytest.approx({"g_in": 0.0, "C_in": 0.3e-12, "C_ig": 0.5e-12, "C_io": 0.05e-12, "C_id": 0.1e-12})
+    section = blockrun.section_parameters(blockrun.Half(found, PORTS, values))
+    assert section.C_dx == pytest.approx(0.1e-12)
+    assert section.Cgd1 == pytest.approx(0.05e-12)
 
 
 def test_isolated_follower_has_no_body_term():
@@ -207,6 +265,31 @@ def test_unreadable_netlist_fails(text, message):
 def test_port_without_a_net_fails():
     with pytest.raises(BlockRunError, match="no net is given"):
         blockrun.flatten(NETLIST, "section", {key: value for key, value in PORTS.items() if key != "dp"}, PREFIX)
+
+
+BUFFER = """.subckt buffer VDD VSS INP INN OUTP OUTN IBB
+xmfp VSS INP OUTP OUTP sg13_lv_pmos w=100u l=0.5u ng=20
+xmfn VSS INN OUTN OUTN sg13_lv_pmos w=100u l=0.5u ng=20
+.ends buffer
+"""
+TOP = """.subckt tap VDD VSS INP INN OUTP OUTN
+xbuf VDD VSS S2P S2N OUTP OUTN IB buffer
+.ends tap
+"""
+DECK = "xdut vdd 0 inp inn outp outn tap\n"
+
+
+def test_buffer_of_the_tap():
+    ports, found = blockrun.tap_buffer(BUFFER, DECK, TOP)
+    assert ports == {"vdd": "vdd", "vss": "0", "inp": "xdut.s2p", "inn": "xdut.s2n",
+                     "outp": "outp", "outn": "outn", "ibb": "xdut.ib"}
+    assert [(e.path, e.nets) for e in found] == [("xdut.xbuf.xmfp", ("0", "xdut.s2p", "outp", "outp")),
+                                                 ("xdut.xbuf.xmfn", ("0", "xdut.s2n", "outn", "outn"))]
+
+
+def test_tap_without_a_buffer_fails():
+    with pytest.raises(BlockRunError, match="no instance xbuf"):
+        blockrun.tap_buffer(BUFFER, DECK, TOP.replace("xbuf", "xout"))
 
 
 def test_device_without_its_voltages_fails():

@@ -172,16 +172,124 @@ def test_balanced_section_hardly_moves_with_gm2():
 
 
 # ---------------------------------------------------------------------------
+# Sensor well and diode node
+# ---------------------------------------------------------------------------
+
+def test_loop_holds_the_well_below_its_corner():
+    # gm1 = 2 gm2 and Mx at 1.8 mS with a_x 0.96. Far above a 10 Hz corner
+    # the well is bootstrapped: T = a_x - 2 = -1.04 at low frequency. Far
+    # below a 1 kHz corner the loop holds it and g_well of 0.2 mS returns,
+    # so a_x becomes 0.96 * 1.8 / 2.0 = 0.864 and T = -1.136 by hand.
+    section = ideal(gm_x=1.8e-3, a_x=0.96, g_well=0.2e-3, f_well=10.0)
+    assert model.transfer(section, 10e3).real == pytest.approx(-1.04, rel=1e-4)
+    held = model.replace(section, f_well=1e3)
+    assert model.transfer(held, 1.0).real == pytest.approx(-1.136, rel=1e-4)
+    assert abs(model.well_hold(held, 1e3)) == pytest.approx(1 / math.sqrt(2))
+
+
+def test_well_without_a_feed_is_never_held():
+    section = ideal(gm_x=1.8e-3, a_x=0.96, g_well=0.2e-3)
+    assert model.transfer(section, 1.0).real == pytest.approx(-1.04, rel=1e-6)
+
+
+def test_drain_feedback_folds_into_the_sensor():
+    # v_d = i_x / g_dp feeds back through gds_x, so Mx acts as gm_x / (1 + gds_x / g_dp)
+    explicit = ideal(gm_x=1.8e-3, a_x=0.96, gds_x=20e-6, g_dp=400e-6)
+    folded = ideal(gm_x=1.8e-3 / 1.05, a_x=0.96)
+    frequency = numpy.geomspace(1e5, 1e8, 20)
+    assert numpy.allclose(model.transfer(explicit, frequency), model.transfer(folded, frequency), rtol=1e-12)
+
+
+def test_diode_node_coupling_is_mirrored():
+    # Ideal follower and K = 1: the copy also takes s C_dx v_i, so
+    # T = (s (2C - C_dx) - gm2) / (2 s C + gm2) and
+    # f90 = gm2 / (2 pi sqrt(10 pF * 9.7 pF)) = 5.3327 MHz by hand
+    section = ideal(C_dx=0.3e-12)
+    assert model.f90_hz(section) == pytest.approx(GM2 / (2 * math.pi * math.sqrt(10e-12 * 9.7e-12)), rel=1e-9)
+    assert model.f90_hz(section) == pytest.approx(5.3327e6, rel=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# The next section as the load
+# ---------------------------------------------------------------------------
+
+def test_input_to_ground_loads_like_the_output_capacitance():
+    frequency = numpy.geomspace(1e5, 1e8, 20)
+    loaded = ideal(g_in=2.5e-6, C_in=1e-12)
+    plain = ideal(g_o=2.5e-6, Co=1e-12)
+    assert numpy.allclose(model.transfer(loaded, frequency), model.transfer(plain, frequency), rtol=1e-12)
+
+
+def test_bootstrapped_gate_is_no_load():
+    # With G at exactly a_x v_i, C_ig carries (1 - a_x) of the input's swing
+    frequency = numpy.geomspace(1e5, 1e8, 20)
+    assert numpy.allclose(model.input_admittance(ideal(C_ig=1e-12), frequency), 0, atol=1e-18)
+    partial = ideal(a_x=0.9, gm1=1.8 * GM2, C_ig=1e-12)
+    plain = ideal(a_x=0.9, gm1=1.8 * GM2, Co=0.1e-12)
+    assert numpy.allclose(model.transfer(partial, frequency), model.transfer(plain, frequency), rtol=1e-9)
+
+
+def test_next_section_output_and_diode_by_hand():
+    # Ideal follower, K = 1, gm1 = 2 gm2. The next section carries the buffer
+    # (s C_id with G at v_i), so its T' = (2 s C - gm2) / (2 s C + s C_id + gm2),
+    # its sensed current is -s C (1 - T') and its diode voltage that over g_dp.
+    C_io, C_id, g_dp = 0.05e-12, 0.1e-12, 400e-6
+    section = ideal(C_io=C_io, C_id=C_id, g_dp=g_dp)
+    frequency = numpy.geomspace(1e5, 1e8, 20)
+    s = 2j * math.pi * frequency
+    T_next = (2 * s * CAP - GM2) / (2 * s * CAP + s * (C_io + C_id) + GM2)
+    v_d = -s * CAP * (1 - T_next) / g_dp
+    load = s * C_io * (1 - T_next) + s * C_id * (1 - v_d)
+    assert numpy.allclose(model.input_admittance(section, frequency), load, rtol=1e-10)
+    # At low frequency T' = -1, so the input-to-output capacitance counts twice
+    assert model.input_admittance(section, 1e3).imag == pytest.approx(2 * math.pi * 1e3 * (2 * C_io + C_id), rel=1e-4)
+    T = (2 * s * CAP - GM2) / (2 * s * CAP + GM2 + load)
+    assert numpy.allclose(model.transfer(section, frequency), T, rtol=1e-10)
+
+
+def test_next_section_of_its_own():
+    # The next section's own gm2 of 400 uS and its own input set the load:
+    # T' = (2 s C - 400 uS) / (2 s C + s C_io + 400 uS) and Y_L = s C_io (1 - T')
+    following = ideal(gm1=800e-6, gm2=400e-6, C_io=0.1e-12)
+    frequency = numpy.geomspace(1e5, 1e8, 20)
+    s = 2j * math.pi * frequency
+    load = s * 0.1e-12 * (1 - (2 * s * CAP - 400e-6) / (2 * s * CAP + s * 0.1e-12 + 400e-6))
+    T = (2 * s * CAP - GM2) / (2 * s * CAP + GM2 + load)
+    assert numpy.allclose(model.transfer(ideal(), frequency, following), T, rtol=1e-10)
+
+
+def test_sensitivity_holds_the_next_section():
+    # A half's mismatch moves its own section only, so the load keeps the
+    # next section's gm2; moving both together gives another figure
+    section = ideal(gm1=3 * GM2, C_io=0.5e-12, C_id=0.2e-12, g_dp=400e-6)
+    ratio = math.log(1.0001 / 0.9999)
+    both = math.log(model.f90_hz(model.replace(section, gm2=1.0001 * GM2))
+                    / model.f90_hz(model.replace(section, gm2=0.9999 * GM2))) / ratio
+    assert model.f90_sensitivity(section, "gm2") != pytest.approx(both, rel=1e-4)
+    unloaded = ideal(gm1=3 * GM2)
+    assert model.f90_sensitivity(unloaded, "gm2") == pytest.approx(0.25, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
 # Noise
 # ---------------------------------------------------------------------------
 
 def test_input_noise_of_a_cascade():
-    # Each stage 1e-8 V^2 at its output; gains 0.5, 0.5 and 1:
-    # 1e-8 (1/0.25 + 1/0.0625 + 1/0.0625) = 3.6e-7 V^2, 600 uVrms
-    assert model.input_noise_uvrms([1e-8, 1e-8, 1e-8], [0.5, 0.5, 1.0]) == pytest.approx(600.0)
+    # 10, 10 and 5 nV/sqrt(Hz) at the stages' outputs, gains 0.5, 0.5 and 0.9:
+    # 1e-16 / 0.25 + 1e-16 / 0.0625 + 25e-18 / (0.0625 * 0.81) = 2.49383e-15 V^2/Hz
+    density = model.input_noise_density([10e-9, 10e-9, 5e-9], [0.5, 0.5, 0.9])
+    assert density == pytest.approx(math.sqrt(2.49383e-15), rel=1e-5)
+    assert density == pytest.approx(49.938e-9, rel=1e-4)
 
 
-@pytest.mark.parametrize("powers, gains", [([1e-8], [0.5, 0.5]), ([1e-8, 1e-8], [0.5, 0.0])])
-def test_noise_inputs_checked(powers, gains):
+def test_input_noise_frequency_by_frequency():
+    # One stage whose gain halves from the first point to the second
+    density = model.input_noise_density([numpy.array([10e-9, 10e-9])], [numpy.array([1.0, 0.5])])
+    assert density == pytest.approx([10e-9, 20e-9])
+
+
+@pytest.mark.parametrize("densities, gains", [([1e-8], [0.5, 0.5]), ([1e-8, 1e-8], [0.5, 0.0]),
+                                              ([1e-8], [numpy.array([0.5, -0.5])]), ([1e-8], [math.nan])])
+def test_noise_inputs_checked(densities, gains):
     with pytest.raises(ValueError):
-        model.input_noise_uvrms(powers, gains)
+        model.input_noise_density(densities, gains)
