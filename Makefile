@@ -10,7 +10,7 @@ CORNERS := tt ss ff sf fs
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: deps layout rules tap check test signoff lock clean section sensor neighbours thd-cold
+.PHONY: deps layout rules tap check test signoff lock clean section sensor settling neighbours thd-cold
 
 # Python packages that the trim procedure, the benches and the layout import
 deps:
@@ -58,6 +58,10 @@ sensor:
 	$(SIGNOFF) sim signoff/retlag.toml sensor --schematic -j 2 \
 		--corner $(shell echo $(CORNERS) | tr " " ,) \
 		--at vdd=1.08,1.32 --at temp=-20,85 --out build/sensor
+
+settling:
+	$(SIGNOFF) sim signoff/retlag.toml settling -j 5 \
+		--corner $(shell echo $(CORNERS) | tr " " ,) --out build/settling
 
 neighbours: layout
 	$(SIGNOFF) sim signoff/retlag.toml neighbours --corner tt

@@ -57,16 +57,12 @@ if iref_op_ua gt 2
   end
 end
 print iref_op_ua vcm_op alive
-let w1p_op = v(xdut.w1p)
-let w1n_op = v(xdut.w1n)
-let w2p_op = v(xdut.w2p)
-let w2n_op = v(xdut.w2n)
 
 * ----------------------------------------------------------------------------
 * Fast ramp
 * ----------------------------------------------------------------------------
 * 1 us from zero, then 59 us to settle
-save v(vcm) @n.xdut.xfdac.xmpi.nsg13_lv_pmos[ids] v(xdut.w1p) v(xdut.w1n) v(xdut.w2p) v(xdut.w2n)
+save v(vcm) @n.xdut.xfdac.xmpi.nsg13_lv_pmos[ids]
 tran 20n 60u 0 50n uic
 meas tran iref_end avg @n.xdut.xfdac.xmpi.nsg13_lv_pmos[ids] from=59u to=60u
 meas tran vcm_end find v(vcm) at=60u
@@ -78,26 +74,6 @@ if abs(iref_ua / op1.iref_op_ua - 1) lt 0.25
   end
 end
 print started iref_ua vcm_end
-
-* Common-mode loops, which set the wells through their 4 MOhm feeds and
-* settle last. A well is settled from the last time that it comes within
-* 5 mV of its operating point, and the loops with the last of the four. The
-* largest error over the last 5 us shows that none comes back out.
-let e1p = abs(v(xdut.w1p) - op1.w1p_op)
-let e1n = abs(v(xdut.w1n) - op1.w1n_op)
-let e2p = abs(v(xdut.w2p) - op1.w2p_op)
-let e2n = abs(v(xdut.w2n) - op1.w2n_op)
-meas tran settle1p when e1p=5m cross=last
-meas tran settle1n when e1n=5m cross=last
-meas tran settle2p when e2p=5m cross=last
-meas tran settle2n when e2n=5m cross=last
-meas tran left1p max e1p from=55u to=60u
-meas tran left1n max e1n from=55u to=60u
-meas tran left2p max e2p from=55u to=60u
-meas tran left2n max e2n from=55u to=60u
-let wells_settle_us = 1e6 * max(max(settle1p, settle1n), max(settle2p, settle2n))
-let wells_left_mv = 1e3 * max(max(left1p, left1n), max(left2p, left2n))
-print wells_settle_us wells_left_mv
 
 * ----------------------------------------------------------------------------
 * Slow ramp
@@ -139,6 +115,5 @@ if abs(iref_ua / op1.iref_op_ua - 1) lt 0.25
   end
 end
 print started iref_dead_ua iref_ua vcm_end
-
 .endc
 .end
