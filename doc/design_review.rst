@@ -550,13 +550,13 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
      - medium
      - A diode held at a replica of the output through a cascode was tried and removed, because the cascode left saturation hot (design note on the replica-held diode); the diode and copy at W 24 um, L 2 um.
      - ``make sensor`` prints K_eff; model bench.
-     - failed: K_eff 0.86 to 0.93 at 5 MHz at every crossing (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring); model_f90 not yet read from that run when this was written (whole run)
+     - failed: K_eff 0.86 to 0.93 at 5 MHz at every crossing (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring); model_f90 0.235 % at fs, the largest of the five corners (whole run at 4b77b75)
    * - C10
      - CI takes 37 minutes on 8 cores.
      - low
-     - Not in this revision's scope; CI prints its run time.
-     - ``.ci/run``.
-     - open: the run time is printed by CI; revision 3's larger drawn section makes the whole run longer than revision 2's
+     - The trim is one AC sweep a measurement in one ngspice session, shared by every run of a process and sample; the tap and power transients start from the operating point; thd runs the periods its window needs (design note on the run time).
+     - ``.ci/run``, which prints its run time.
+     - fixed: .ci/run took 1387 s on 8 cores on a clean clone at 4b77b75, 1208 s of it in the retlag configuration's spec check, where the tap bench had timed out at 30 minutes at 7d26920
    * - C11
      - The deck benches simulate the section's schematic while the datasheet reads as if every figure were extracted.
      - low
@@ -566,9 +566,9 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
    * - C12
      - The model's noise leaves out the buffer.
      - low
-     - Not in this revision's scope.
-     - model bench.
-     - open: the model bench still leaves the buffer out of the model's noise
+     - The buffer is the model's third noise stage, and every stage is referred frequency by frequency through the model's response (design note on the model's noise with the buffer).
+     - model bench, noise_error_pct and flat_gain_error_pct.
+     - fixed: noise within 0.53 to 0.94 % and flat gain within 0.19 % at the five corners (whole run at 4b77b75), and noise within 0.77 % at ss, 85 C, 1.08 V (model bench run alone)
    * - D1
      - With M2's gate on the loop, LEVEL needs more room than 1.08 V gives.
      - high

@@ -56,7 +56,17 @@ The outputs are source followers at 120 uA a side, sized for the 1 pF sampling l
 
 The code pins are static. They must be held at the trimmed codes from the channel's register before the tap is used.
 
-At power-up the bias block starts by itself. A start-up guard pulls the PMOS mirror's gate down while the core carries no current, so the core starts within 3.3 us at every corner and no half-started state is left for a supply dip to land in. With the supply and the code pins ramped from zero in 1 us or 200 us, and from a state held at the dead values, the reference current settles within 25 % and VCM within 50 mV of the operating point at every corner (startup bench, schematic). Each section's common-mode loop then settles its wells through their 4 MOhm feeds with a dominant pole near 4 kHz, and the tap's phase at 5 MHz is settled 25 us after a 1 us supply ramp (tap bench at tt on the schematic); the tap bench measures it from 38 to 40 us.
+At power-up the bias block starts by itself. A start-up guard pulls the PMOS mirror's gate down while the core carries no current, so the core starts within 3.3 us at every corner and no half-started state is left for a supply dip to land in. With the supply and the code pins ramped from zero in 1 us or 200 us, and from a state held at the dead values, the reference current settles within 25 % and VCM within 50 mV of the operating point at every corner (startup bench, schematic). The tap therefore has one DC state, and the tap, power and thd benches start from it and check its reference current and VCM.
+
+Each section's common-mode loop then settles its wells through their 4 MOhm feeds. After a 1 us supply ramp every well stays within 5 mV of its operating point from the times in the table below (settling bench, `make settling`, schematic, on the circuit of 4b77b75). The tap should not be used before the loops have settled.
+
+| Corner | Supply, temperature | Wells within 5 mV after |
+|---|---|---|
+| tt | 1.2 V, 27 C | 10.2 us |
+| ss | 1.08 V, -20 C | 58.7 us |
+| ff | 1.32 V, 85 C | 106.1 us |
+| sf | 1.08 V, -20 C | 8.9 us |
+| fs | 1.08 V, -20 C | 95.7 us |
 
 ## 5 Trim procedure
 
@@ -79,37 +89,37 @@ The procedure takes at most 20 measurements, 14 at tt. It raises `TrimError`, an
 
 ## 6 Electrical characteristics
 
-The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml`, at commit 7d26920). The ac, thd, noise, power, tap and model benches simulate both sections drawn, extracted by Magic (capacitance only), with the bias, DACs and buffer on their schematics. The offset, cmfb, headroom and startup benches are decks that instance the section's cells directly, so their rows come from the schematic. The figure is the worst over every corner and condition of the row.
+The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml` in `.ci/run` on a clean clone at commit 4b77b75). The ac, thd, noise, power, tap and model benches simulate both sections drawn and extracted by Magic (capacitance only), with the bias, DACs and buffer on their schematics. The offset, cmfb, headroom and startup benches are decks that instance the section's cells directly, so their rows come from the schematic. The figure is the worst over every corner and condition of the row.
 
 | Row | Limit | Figure (where) | Bench | Sections | Status |
 |---|---|---|---|---|---|
 | f90_trimmed | at most 2 % | 0.632 % at ff, 27 C, 1.2 V | ac | extracted | met |
 | f90_drift | at most 6 % | 2.72 % at fs, 85 C, 1.32 V | ac | extracted | met |
 | flatness | at most 0.4 dB | 0.371 dB at ss | ac | extracted | met |
-| thd | at most -40 dBc | -34.5 dBc at sf | thd | extracted | missed |
+| thd | at most -40 dBc | -34.6 dBc at ss | thd | extracted | missed |
 | noise_typical | at most 200 uVrms | 200.2 uVrms at tt | noise | extracted | missed |
-| noise_slow_hot | at most 200 uVrms | 208 uVrms at ss, 85 C | noise | extracted | missed |
-| trim_yield |  | not yet read from that run when this was written | ac | extracted | not yet read |
+| noise_slow_hot | at most 200 uVrms | 208.0 uVrms at ss, 85 C, 1.08 V | noise | extracted | missed |
+| trim_yield | at least 0.95 | 1.00, 40 of 40 samples at ss, 27 C, 1.2 V | ac | extracted | met |
 | offset_sigma | at most 4 mV | 2.17 mV at ss, 27 C, 1.2 V, sigma of 40 samples | offset | schematic | met |
-| power |  | not yet read from that run when this was written | power | extracted | not yet read |
-| function_typical |  | not yet read from that run when this was written | tap | extracted | not yet read |
-| function_corners |  | not yet read from that run when this was written | tap | extracted | not yet read |
-| cmfb_phase_margin |  | not measured | cmfb | schematic | missed |
-| bias_startup | at least 1 flag | 1 flag at tt | startup | schematic | met |
-| model_f90 |  | not yet read from that run when this was written | model | extracted | not yet read |
-| thd_stretch | at most -46 dBc | -34.5 dBc at sf | thd | extracted | stretch, missed |
+| power | at most 1.6 mW | 1.423 mW at tt | power | extracted | met |
+| function_typical | at most 2.3 deg | 2.17 deg at tt | tap | extracted | met |
+| function_corners | at most 7.1 deg | 4.72 deg at sf | tap | extracted | met |
+| cmfb_phase_margin | at least 55 deg | no crossover at ff, FCODE 31 | cmfb | schematic | missed |
+| bias_startup | at least 1 flag | 1 at every corner | startup | schematic | met |
+| model_f90 | at most 3 % | 0.235 % at fs | model | extracted | met |
+| thd_stretch | at most -46 dBc | -34.6 dBc at ss | thd | extracted | stretch, missed |
 | noise_typical_stretch | at most 120 uVrms | 200.2 uVrms at tt | noise | extracted | stretch, missed |
-| noise_slow_hot_stretch | at most 120 uVrms | 208 uVrms at ss, 85 C | noise | extracted | stretch, missed |
+| noise_slow_hot_stretch | at most 120 uVrms | 208.0 uVrms at ss, 85 C, 1.08 V | noise | extracted | stretch, missed |
 
 The project adds five rows of its own, which the same run judges.
 
 | Row | Limit | Figure (where) | Bench | Sections | Status |
 |---|---|---|---|---|---|
 | headroom | at least 50 mV | -210 mV at fs, -20 C | headroom | schematic | missed |
-| cmfb_dc_gain |  | not measured | cmfb | schematic | missed |
-| power_corners |  | not yet read from that run when this was written | power | extracted | not yet read |
+| cmfb_dc_gain | at least 30 dB | no figure at ff, where the loop does not cross over; 14.5 dB at fs, -20 C, FCODE 0 | cmfb | schematic | missed |
+| power_corners | at most 2.64 mW | 2.156 mW at ff | power | extracted | met |
 | common_mode_f90 | at most 6 % | 3.87 % at tt, 85 C, 1.32 V | ac | extracted | met |
-| common_mode_flatness | at most 0.4 dB | 0.79 dB at ff, -20 C, 1.32 V | ac | extracted | missed |
+| common_mode_flatness | at most 0.4 dB | 0.790 dB at ff, -20 C, 1.32 V | ac | extracted | missed |
 
 ## 7 Rows not yet met
 
@@ -117,27 +127,39 @@ The rows below stand in `signoff/pending`, each with its figure and the design n
 
 | Row | Figure | Cause, in short |
 |---|---|---|
-| thd | -34.5 dBc at sf | M2's current swings 95 to 115 % of its bias peak to peak cold at 50 mV peak, and the split wells raise the section gain that feeds section 2 |
+| thd | -34.6 dBc at ss and sf | M2's current swings 95 to 115 % of its bias peak to peak cold at 50 mV peak, and the split wells raise the section gain that feeds section 2 |
 | noise_typical | 200.2 uVrms at tt | the drawn section's wiring (216 fF between GP and GN, 218 fF between OUTP and OUTN, 100 fF from each G to the other output) lowers each section's flat gain on the extracted netlist, so section 2 and the buffer are referred through less gain |
-| noise_slow_hot | 208 uVrms at ss, 85 C | as noise_typical |
-| cmfb_phase_margin | not measured | the wells sit at the top of their range there and section 1's loop gain is -0.4 dB, so no margin is measured |
+| noise_slow_hot | 208.0 uVrms at ss, 85 C, 1.08 V | as noise_typical |
+| cmfb_phase_margin | no crossover at ff, 85 C, 1.32 V, FCODE 31 | the wells sit at the top of their range there and section 1's loop gain is -0.4 dB |
 | headroom | -210 mV at fs, -20 C | the loop's well driver leaves saturation where the wells' span runs past the window, at the cold floor (fs, tt, ss) and the hot top at 1.08 V |
-| cmfb_dc_gain | not measured | the loop sits near an end of the wells' range at fs, -20 C, FCODE 0 and at ff, 85 C, FCODE 31 |
-| common_mode_flatness | 0.79 dB at ff, -20 C, 1.32 V | a 30 mV common-mode step moves the output node, and through the sinks' and the copy's output conductance of 12 to 20 % of gm2, the gain ratio |
+| cmfb_dc_gain | 14.5 dB at fs, -20 C, FCODE 0 | the loop sits near an end of the wells' range at fs, -20 C, FCODE 0 and at ff, 85 C, FCODE 31 |
+| common_mode_flatness | 0.790 dB at ff, -20 C, 1.32 V | a 30 mV common-mode step moves the output node, and through the sinks' and the copy's output conductance of 12 to 20 % of gm2, the gain ratio |
 
 ## 8 Section model
 
-The section model (`retlag/model.py`) solves the three node equations of one section, at the sensor's G node, the output and the mirror, with the parameters of Retlag Architecture, section 3.1 and the corrections of the allpass paper's section 4 (Cgd1 and Co; gmb2 is zero, since each M2 has its bulk on its source). The model bench takes every parameter from the operating point of section 1 in the tap at the codes of reset (FCODE 16, RCODE 8), on the extracted netlist, with each sensor well folded into the other nodes as a capacitive divider, and compares the model with section 1's own AC response in the same run. Over the five corners the model lies within not yet read from that run when this was written of the transistors on f90 (model bench in the whole run). The model's noise still leaves out the buffer.
+The section model (`retlag/model.py`) solves the node equations of one section, at the sensor's G node, the output, the diode node and the mirror, with the parameters of Retlag Architecture, section 3.1 and the corrections of the allpass paper's section 4 (Cgd1 and Co; gmb2 is zero, since each M2 has its bulk on its source). Each sensor well follows its G node in the band through its bootstrap capacitor and is held by the loop below a corner near 3 kHz. Section 2's input is the load on section 1. The model bench takes every parameter from the operating point of the tap at the codes of reset (FCODE 16, RCODE 8) on the extracted netlist and compares the model with section 1's own AC response in the same run. Its noise is a cascade of section 1, section 2 and the buffer, each stage's own output noise taken from its generators in the same run's .noise and referred to the input frequency by frequency.
+
+The table gives the model's error against the transistors at each corner (model bench in the whole run at 4b77b75).
+
+| Corner | f90 | Flat gain at 1 MHz | Input noise, 0.5 to 10 MHz |
+|---|---|---|---|
+| tt, 27 C, 1.2 V | 0.215 % | 0.171 % | 0.82 % (193.1 against 194.7 uVrms) |
+| ss, -20 C, 1.08 V | 0.217 % | 0.155 % | 0.94 % (171.6 against 173.2 uVrms) |
+| ff, 85 C, 1.32 V | 0.109 % | 0.153 % | 0.53 % (191.5 against 192.5 uVrms) |
+| sf, -20 C, 1.08 V | 0.185 % | 0.151 % | 0.84 % (170.6 against 172.0 uVrms) |
+| fs, -20 C, 1.08 V | 0.235 % | 0.185 % | 0.92 % (191.3 against 193.1 uVrms) |
+
+At ss, 85 C, 1.08 V, the noise rows' condition, the model bench run alone gives 0.229 % on f90, 0.160 % on flat gain and 0.77 % on noise (196.5 against 198.0 uVrms). The model's long records over temperature and mismatch are in `doc/records.md`.
 
 ## 9 Typical curves
 
-The plots below are drawn by `doc/plots.py` from the runs that `make datasheet` makes, with both sections extracted. Each names its bench and corner in its caption. The five curves below were drawn from revision 2 of the section and have not been redrawn on revision 3; `make datasheet` redraws them. The layout of section 10 is revision 3's.
+The plots below are drawn by `doc/plots.py` from the runs that `make datasheet` makes, with both sections extracted. Each names its bench and corner in its caption. The ac and thd runs were made at bb6170d, whose ac and thd benches are those of d76007c, and the noise and model runs at d76007c.
 
-The tap's response after trim at tt is shown below. Each section turns 90 degrees at 5 MHz and the tap 180 degrees, with a flat gain of -12.5 dB.
+The tap's response after trim at tt is shown below. Each section turns 90 degrees at 5 MHz and the tap 180 degrees, with a flat gain of -8.76 dB.
 
 ![Tap magnitude and phase after trim at tt](tap_response.png)
 
-Each section's 90-degree frequency with the codes held from the trim at 27 C is shown below, at 1.2 V and each process. It stays within 4.91 and 5.22 MHz from -20 to 85 C, against the f90_drift limit of 4.7 to 5.3 MHz.
+Each section's 90-degree frequency with the codes held from the trim at 27 C is shown below, at 1.2 V and each process. It stays within 4.93 and 5.10 MHz from -20 to 85 C, against the f90_drift limit of 4.7 to 5.3 MHz.
 
 ![f90 against temperature at each process](f90_temperature.png)
 
@@ -145,11 +167,11 @@ The input-referred noise density at tt is shown below, for the trimmed tap (nois
 
 ![Input-referred noise density at tt](noise_density.png)
 
-THD at 2 MHz against the input amplitude is shown below at tt and at the THD row's worst corner. It rises about 12 dB for each doubling of the amplitude, so it is third-order, and at the nominal 50 mV peak it is -43.8 dBc at tt and -39.5 dBc at sf, -20 C, 1.08 V.
+THD at 2 MHz against the input amplitude is shown below at tt and at the THD row's worst corner. It rises about 12 dB for each doubling of the amplitude, so it is third-order, and at the nominal 50 mV peak it is -38.8 dBc at tt and -34.6 dBc at sf, -20 C, 1.08 V.
 
 ![THD against input amplitude](thd_amplitude.png)
 
-The codes that the trim chooses at each process are shown below. FCODE runs from 7 (ff) to 25 (ss) and RCODE from 3 (ss) to 11 (ff), inside both ranges.
+The codes that the trim chooses at each process are shown below. FCODE runs from 5 (ff) to 25 (ss) and RCODE from 4 (ss) to 10 (ff), inside both ranges.
 
 ![Trimmed codes at each process](trim_codes.png)
 

@@ -5,3 +5,5 @@ The first cut of the section model, fed from the schematic's operating point at 
 A nodal solve of the same printed values over G, the output and the diode node, with every coupling kept, came within 0.65 % of the transistors. Dropping one term at a time from it showed the missing piece: Mx's drain sits on the diode node, so the diode voltage i_x / g_dp feeds back into i_x through gds_x, and the diode node's own conductance already holds that gds_x. The model had counted gds_x into the diode's conductance, which set K_eff at 0.79, and had left the feedback out of the sensor.
 
 Fix: g_dp is the diode node's conductance without Mx's gds_x (K_eff 0.85 at tt), and the sensor's conductance at G is gm_x + gmb_x + gds_x divided by 1 + gds_x / g_dp. With that, the model bench is within 0.42 to 0.45 % of the transistors at all five corners on the extracted section.
+
+On revision 3 the model solves the diode node as a node of its own, with gds_x as the coupling from it to G, so the fold above is no longer made. A unit case in the model tests shows the two forms give the same transfer function.
