@@ -43,7 +43,7 @@ The record rests on the assumptions below.
 
 <!-- record yield begin -->
 
-Made by `make record-yield` at commit bb6170d with uncommitted changes, which ran the command below in 152 s.
+Made by `make record-yield` at commit 1fd47e7, which ran the command below in 192 s.
 
     signoff sim signoff/retlag.toml model ac --corner ss,tt --samples 0 -j 2 --out build/records/yield --at vdd=1.2 --at temp=27
 
@@ -92,7 +92,7 @@ The model bench compares the model with section 1's own AC response in the same 
 
 <!-- record temperature begin -->
 
-Made by `make record-temperature` at commit bb6170d with uncommitted changes, which ran the command below in 737 s.
+Made by `make record-temperature` at commit 1fd47e7, which ran the command below in 907 s.
 
     signoff sim signoff/retlag.toml model --corner tt,ss,ff,sf,fs --samples 0 -j 2 --out build/records/temperature --at vdd=1.2 --at temp=-20,0,27,55,85
 
@@ -136,7 +136,7 @@ The model's density refers three stages to the input, frequency by frequency. Se
 
 <!-- record noise begin -->
 
-Made by `make record-noise` at commit bb6170d with uncommitted changes, which ran the commands below in 125 s.
+Made by `make record-noise` at commit 1fd47e7, which ran the commands below in 141 s.
 
     signoff sim signoff/retlag.toml model --corner tt --samples 0 -j 1 --out build/records/noise_tt
 
