@@ -326,28 +326,13 @@ class OutputNode:
 # ---------------------------------------------------------------------------
 
 def trim_readings(folder):
-    """(fcode, rcode) to the phase of -H at 5 MHz of each trim measurement.
-
-    The run's trim.json names the folder of the trim that the run shares and
-    lists its measurements in order, and trimNN.dat holds the NNth one.
-    """
+    """(fcode, rcode) to the phase of -H at 5 MHz of each trim measurement,
+    from the run's trim.json."""
     try:
         record = json.loads((folder / "trim.json").read_text())
-        shared, measured = Path(record["folder"]), record["measured"]
+        return {(int(fcode), int(rcode)): float(phase) for fcode, rcode, phase, _ in record["readings"]}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise RecordError(f"{folder.name}: trim.json is missing or unreadable ({error})") from None
-    readings = {}
-    for index, (fcode, rcode) in enumerate(measured, 1):
-        path = shared / f"trim{index:02d}.dat"
-        try:
-            frequency, (real, imag) = runs.wrdata(path, 2)
-        except runs.RunError as error:
-            raise RecordError(str(error)) from None
-        row = np.flatnonzero(np.isclose(frequency, PHASE_HZ, rtol=1e-9, atol=0))
-        if len(row) != 1:
-            raise RecordError(f"{path.name} holds no reading at {PHASE_HZ / 1e6:g} MHz")
-        readings[int(fcode), int(rcode)] = float(np.angle(-complex(real[row[0]], imag[row[0]]), deg=True))
-    return readings
 
 
 def fcode_step_deg(readings, fcode, rcode):

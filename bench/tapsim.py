@@ -330,22 +330,26 @@ def _trim_here(run, folder):
         session.close()
 
 
-def _record(result, folder):
-    if isinstance(result, trimming.TrimError):
-        return {"error": str(result), "folder": str(folder)}
-    return {"fcode": result.fcode, "rcode": result.rcode, "measurements": result.measurements,
-            "phase_error_deg": result.phase_error_deg, "gain_ratio_db": result.gain_ratio_db,
-            "measured": [list(pair) for pair in result.measured], "folder": str(folder)}
+def _record(run, folder):
+    """The trim made in folder, as trim.json holds it."""
+    try:
+        result = _trim_here(run, folder)
+    except trimming.TrimError as error:
+        return {"error": str(error), "folder": str(folder)}
+    return {"fcode": result.fcode, "rcode": result.rcode, "phase_error_deg": result.phase_error_deg,
+            "gain_ratio_db": result.gain_ratio_db, "folder": str(folder),
+            "readings": [[*pair, *result.readings[pair]] for pair in result.measured]}
 
 
 def _result(record):
     if "error" in record:
-        return trimming.TrimError(record["error"])
-    return trimming.TrimResult(fcode=record["fcode"], rcode=record["rcode"],
-                               measurements=record["measurements"],
-                               phase_error_deg=record["phase_error_deg"],
-                               gain_ratio_db=record["gain_ratio_db"],
-                               measured=[tuple(pair) for pair in record["measured"]])
+        raise trimming.TrimError(record["error"])
+    measured = [(fcode, rcode) for fcode, rcode, _, _ in record["readings"]]
+    return trimming.TrimResult(fcode=record["fcode"], rcode=record["rcode"], measurements=len(measured),
+                               phase_error_deg=record["phase_error_deg"], gain_ratio_db=record["gain_ratio_db"],
+                               measured=measured,
+                               readings={(fcode, rcode): (phase, ratio)
+                                         for fcode, rcode, phase, ratio in record["readings"]})
 
 
 def trim(run):
@@ -357,29 +361,18 @@ def trim(run):
     key = trim_key(run)
     folder = trim_folder(run, key)
     if folder is None:
-        try:
-            result = _trim_here(run, run["folder"])
-        except trimming.TrimError as error:
-            result = error
-        record = _record(result, run["folder"])
+        record = _record(run, run["folder"])
     else:
         folder.mkdir(parents=True, exist_ok=True)
-        with open(folder / "lock", "w") as lock:
+        with open(folder / "lock", "a") as lock:
             fcntl.flock(lock, fcntl.LOCK_EX)
             done = folder / "trim.json"
             if done.is_file():
                 record = json.loads(done.read_text())
             else:
-                try:
-                    result = _trim_here(run, folder)
-                except trimming.TrimError as error:
-                    result = error
-                record = _record(result, folder)
+                record = _record(run, folder)
                 partial = folder / "trim.json.part"
                 partial.write_text(json.dumps(record, indent=1) + "\n")
                 partial.replace(done)
     (run["folder"] / "trim.json").write_text(json.dumps(record, indent=1) + "\n")
-    result = _result(record)
-    if isinstance(result, trimming.TrimError):
-        raise result
-    return result
+    return _result(record)

@@ -70,6 +70,7 @@ class TrimResult:
     phase_error_deg: float
     gain_ratio_db:   float
     measured:        list
+    readings:        dict     # (fcode, rcode) to (phase of -H in deg, gain ratio in dB)
 
 
 # ---------------------------------------------------------------------------
@@ -291,4 +292,4 @@ def trim(measure):
     phase, ratio = bench.read(fcode, rcode)
     return TrimResult(fcode=fcode, rcode=rcode, measurements=len(bench.measured),
                       phase_error_deg=phase - PHASE_TARGET_DEG, gain_ratio_db=ratio,
-                      measured=list(bench.measured))
+                      measured=list(bench.measured), readings=dict(bench.cache))

@@ -188,6 +188,8 @@ def check_bookkeeping(result, tap):
     assert result.measurements == len(result.measured)
     assert result.measured == tap.calls
     assert len(set(tap.calls)) == len(tap.calls)
+    assert set(result.readings) == set(result.measured)
+    assert result.readings[result.fcode, result.rcode][1] == result.gain_ratio_db
 
 
 # ---------------------------------------------------------------------------
