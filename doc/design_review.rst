@@ -485,7 +485,7 @@ With the loop held open at an end the output common mode itself moves by up to 1
 5 Findings on the second build and on revision 3
 ================================================
 
-The second build was reviewed with the cell netlists, the notes, the pending list and a clean-clone run of CI (findings C1 to C12), and revision 3 of the plan was reviewed twice by arithmetic (D1 to D5 and E1 to E3). The table keeps each finding with the fix taken on revision 3, the run that covers it and its result. The sensor bench's figures come from ``make sensor`` (80 crossings, schematic), the cmfb, headroom and startup figures from their deck benches on the schematic (they instance allpass and cmfb directly), and the rest from the whole run with both sections extracted.
+The second build was reviewed with the cell netlists, the notes, the pending list and a clean-clone run of CI (findings C1 to C12), and revision 3 of the plan was reviewed twice by arithmetic (D1 to D5 and E1 to E3). The table keeps each finding with the fix taken on revision 3, the run that covers it and its result. The sensor bench's figures come from ``make sensor`` (80 crossings, schematic), the cmfb and headroom figures from their deck benches on the schematic (they instance allpass and cmfb directly), and the rest from the whole run with both sections extracted (the offset and startup decks instance the whole tap, so they simulate the extracted sections too).
 
 .. list-table::
    :header-rows: 1
@@ -526,13 +526,13 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
      - high
      - Start-up guard in the bias; the nodesets are gone (design note on the dead state).
      - startup bench with the dead-state start at every corner.
-     - fixed: bias_startup 1 flag at tt (startup bench, schematic, with the dead-state start); the ac, thd and noise benches start with no nodeset
+     - fixed: bias_startup 1 flag at tt (startup bench, both sections extracted, with the dead-state start); the ac, thd and noise benches start with no nodeset
    * - C6
      - Section 2 amplifies section 1's offset: 3.08 mV at ss in a what-if.
      - medium
      - Matched sinks and copy at the larger node sum.
      - offset row, 40 samples at ss.
-     - fixed: offset_sigma 2.17 mV at ss, 27 C, 1.2 V, sigma of 40 samples (deck bench, schematic, 40 samples at ss)
+     - fixed: offset_sigma 2.17 mV at ss, 27 C, 1.2 V, sigma of 40 samples (deck bench, both sections extracted, 40 samples at ss)
    * - C7
      - LEVEL must reach the output plus Vgs2; the best loop kept 36 mV of spare.
      - high
@@ -561,8 +561,8 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
      - The deck benches simulate the section's schematic while the datasheet reads as if every figure were extracted.
      - low
      - The datasheet names the rows that come from deck benches on the schematic.
-     - datasheet table.
-     - fixed: the datasheet's table marks offset, cmfb, headroom and startup as schematic
+     - datasheet table, against the netlist that each deck's run folder holds.
+     - fixed: the datasheet's table marks cmfb and headroom as schematic; the offset and startup decks instance the whole tap, whose run folders hold the extracted section, and are marked extracted
    * - C12
      - The model's noise leaves out the buffer.
      - low

@@ -19,7 +19,7 @@ The bias block makes VCM and the reference currents, the two DACs turn the codes
 
 ## 1 Results
 
-The table gives each row of the specification from the whole `signoff run signoff/retlag.toml` that `.ci/run` made on a clean clone at 4b77b75, with both sections drawn and extracted by Magic (capacitance only). The offset, cmfb, headroom and startup rows come from deck benches on the section's schematic. Each figure is the worst over the row's corners and conditions, and `doc/datasheet.md` gives the bench behind each.
+The table gives each row of the specification from the whole `signoff run signoff/retlag.toml` that `.ci/run` made on a clean clone at 4b77b75, with both sections drawn and extracted by Magic (capacitance only). The cmfb and headroom rows come from deck benches that instance the section's allpass and cmfb cells on their schematics. The offset and startup decks instance the whole tap, so they simulate the extracted sections too. Each figure is the worst over the row's corners and conditions, and `doc/datasheet.md` gives the bench behind each.
 
 | Row | Limit | Figure (where) | Status |
 |---|---|---|---|
@@ -30,12 +30,12 @@ The table gives each row of the specification from the whole `signoff run signof
 | noise_typical | at most 200 uVrms | 200.2 uVrms at tt | missed |
 | noise_slow_hot | at most 200 uVrms | 208.0 uVrms at ss, 85 C, 1.08 V | missed |
 | trim_yield | at least 0.95 | 1.00 (40 of 40 samples at ss) | met |
-| offset_sigma | at most 4 mV | 2.17 mV at ss (schematic) | met |
+| offset_sigma | at most 4 mV | 2.17 mV at ss | met |
 | power | at most 1.6 mW | 1.423 mW at tt | met |
 | function_typical | at most 2.3 deg | 2.17 deg at tt | met |
 | function_corners | at most 7.1 deg | 4.72 deg at sf | met |
 | cmfb_phase_margin | at least 55 deg | no crossover at ff, 85 C, 1.32 V, FCODE 31 (schematic) | missed |
-| bias_startup | at least 1 | 1 at every corner (schematic) | met |
+| bias_startup | at least 1 | 1 at every corner | met |
 | model_f90 | at most 3 % | 0.235 % at fs | met |
 
 The project adds headroom (-210 mV at fs, -20 C, against at least 50 mV, missed), cmfb_dc_gain (14.5 dB at fs, -20 C, against at least 30 dB, and no figure at ff, missed), power_corners (2.156 mW at ff, against at most 2.64 mW, met), common_mode_f90 (3.87 %, against at most 6 %, met) and common_mode_flatness (0.790 dB at ff, -20 C, 1.32 V, against at most 0.4 dB, missed). Every missed row stands in `signoff/pending` with its figure and cause, and the notes under doc/notes give the attempts.

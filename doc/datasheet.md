@@ -50,15 +50,15 @@ The benches hold the macro to the conditions in the table below. Every figure of
 
 ## 4 Integration notes
 
-VCM is 0.264 V at tt, 27 C, and 0.216 to 0.331 V over the corners (startup bench, schematic, revision 3). The preceding stage must set its output common mode from VCM and must draw no DC current from it. Each section's loop holds its output common mode to its own input common mode, so an input common mode up to 30 mV off VCM is followed through the tap. The output common mode sits one follower gate-source voltage above section 2's, near 0.8 V.
+VCM is 0.264 V at tt, 27 C, and 0.216 to 0.331 V over the corners (startup bench, both sections extracted, at 4b77b75). The preceding stage must set its output common mode from VCM and must draw no DC current from it. Each section's loop holds its output common mode to its own input common mode, so an input common mode up to 30 mV off VCM is followed through the tap. The output common mode sits one follower gate-source voltage above section 2's, near 0.8 V.
 
 The outputs are source followers at 120 uA a side, sized for the 1 pF sampling load and its 30 fF of wire. The trim takes off a buffer lag of 1.2 degrees, the lag with this load, so a heavier load moves the tap's phase by its extra lag.
 
 The code pins are static. They must be held at the trimmed codes from the channel's register before the tap is used.
 
-At power-up the bias block starts by itself. A start-up guard pulls the PMOS mirror's gate down while the core carries no current, so the core starts within 3.3 us at every corner and no half-started state is left for a supply dip to land in. With the supply and the code pins ramped from zero in 1 us or 200 us, and from a state held at the dead values, the reference current settles within 25 % and VCM within 50 mV of the operating point at every corner (startup bench, schematic). The tap therefore has one DC state, and the tap, power and thd benches start from it and check its reference current and VCM.
+At power-up the bias block starts by itself. A start-up guard pulls the PMOS mirror's gate down while the core carries no current, so the core starts within 3.3 us at every corner and no half-started state is left for a supply dip to land in. With the supply and the code pins ramped from zero in 1 us or 200 us, and from a state held at the dead values, the reference current settles within 25 % and VCM within 50 mV of the operating point at every corner (startup bench, both sections extracted). The tap therefore has one DC state, and the tap, power and thd benches start from it and check its reference current and VCM.
 
-Each section's common-mode loop then settles its wells through their 4 MOhm feeds. After a 1 us supply ramp every well stays within 5 mV of its operating point from the times in the table below (settling bench, `make settling`, schematic, on the circuit of 4b77b75). The tap should not be used before the loops have settled.
+Each section's common-mode loop then settles its wells through their 4 MOhm feeds. After a 1 us supply ramp every well stays within 5 mV of its operating point from the times in the table below (settling bench, `make settling`, both sections extracted, on the circuit of 4b77b75). The tap should not be used before the loops have settled.
 
 | Corner | Supply, temperature | Wells within 5 mV after |
 |---|---|---|
@@ -89,7 +89,7 @@ The procedure takes at most 20 measurements, 14 at tt. It raises `TrimError`, an
 
 ## 6 Electrical characteristics
 
-The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml` in `.ci/run` on a clean clone at commit 4b77b75). The ac, thd, noise, power, tap and model benches simulate both sections drawn and extracted by Magic (capacitance only), with the bias, DACs and buffer on their schematics. The offset, cmfb, headroom and startup benches are decks that instance the section's cells directly, so their rows come from the schematic. The figure is the worst over every corner and condition of the row.
+The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml` in `.ci/run` on a clean clone at commit 4b77b75). The ac, thd, noise, power, tap and model benches simulate both sections drawn and extracted by Magic (capacitance only), with the bias, DACs and buffer on their schematics. The offset and startup benches are decks that instance the whole tap, so they simulate the extracted sections as well. The cmfb and headroom benches are decks that instance the section's allpass and cmfb cells directly, so their rows come from the schematic. The figure is the worst over every corner and condition of the row.
 
 | Row | Limit | Figure (where) | Bench | Sections | Status |
 |---|---|---|---|---|---|
@@ -100,12 +100,12 @@ The table gives each row of the specification from the whole sign-off run (`sign
 | noise_typical | at most 200 uVrms | 200.2 uVrms at tt | noise | extracted | missed |
 | noise_slow_hot | at most 200 uVrms | 208.0 uVrms at ss, 85 C, 1.08 V | noise | extracted | missed |
 | trim_yield | at least 0.95 | 1.00, 40 of 40 samples at ss, 27 C, 1.2 V | ac | extracted | met |
-| offset_sigma | at most 4 mV | 2.17 mV at ss, 27 C, 1.2 V, sigma of 40 samples | offset | schematic | met |
+| offset_sigma | at most 4 mV | 2.17 mV at ss, 27 C, 1.2 V, sigma of 40 samples | offset | extracted | met |
 | power | at most 1.6 mW | 1.423 mW at tt | power | extracted | met |
 | function_typical | at most 2.3 deg | 2.17 deg at tt | tap | extracted | met |
 | function_corners | at most 7.1 deg | 4.72 deg at sf | tap | extracted | met |
 | cmfb_phase_margin | at least 55 deg | no crossover at ff, FCODE 31 | cmfb | schematic | missed |
-| bias_startup | at least 1 flag | 1 at every corner | startup | schematic | met |
+| bias_startup | at least 1 flag | 1 at every corner | startup | extracted | met |
 | model_f90 | at most 3 % | 0.235 % at fs | model | extracted | met |
 | thd_stretch | at most -46 dBc | -34.6 dBc at ss | thd | extracted | stretch, missed |
 | noise_typical_stretch | at most 120 uVrms | 200.2 uVrms at tt | noise | extracted | stretch, missed |
