@@ -43,7 +43,7 @@ The record rests on the assumptions below.
 
 <!-- record yield begin -->
 
-Made by `make record-yield` at commit 1fd47e7, which ran the command below in 192 s.
+Made by `make record-yield` at commit 09640ab, which ran the command below in 164 s.
 
     signoff sim signoff/retlag.toml model ac --corner ss,tt --samples 0 -j 2 --out build/records/yield --at vdd=1.2 --at temp=27
 
