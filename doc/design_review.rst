@@ -485,7 +485,7 @@ With the loop held open at an end the output common mode itself moves by up to 1
 5 Findings on the second build and on revision 3
 ================================================
 
-The second build was reviewed with the cell netlists, the notes, the pending list and a clean-clone run of CI (findings C1 to C12), and revision 3 of the plan was reviewed twice by arithmetic (D1 to D5 and E1 to E3). The table keeps each finding with the fix taken on revision 3, the run that covers it and its result. The sensor bench's figures come from ``make sensor`` (80 crossings, schematic), the cmfb and headroom figures from their deck benches on the schematic (they instance allpass and cmfb directly), and the rest from the whole run with both sections extracted (the offset and startup decks instance the whole tap, so they simulate the extracted sections too).
+The second build was reviewed with the cell netlists, the notes, the pending list and a clean-clone run of CI (findings C1 to C12), and revision 3 of the plan was reviewed twice by arithmetic (D1 to D5 and E1 to E3). Finding F1 was found on the built revision 3. The table keeps each finding with the fix taken on revision 3, the run that covers it and its result. The sensor bench's figures come from ``make sensor`` (80 crossings, schematic), the cmfb and headroom figures from their deck benches on the schematic (they instance allpass and cmfb directly), and the rest from the whole run with both sections extracted (the offset and startup decks instance the whole tap, so they simulate the extracted sections too).
 
 .. list-table::
    :header-rows: 1
@@ -617,6 +617,12 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
      - C_b of 4000 um^2; the drawn well's junction of 1.03 pF is carried in the tap's netlist (design note on the bootstrap follow factor).
      - ``make sensor``; ac bench.
      - failed: k 0.912 to 0.978, under 0.93 at 58 crossings (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring); flatness 0.371 dB at ss (whole run)
+   * - F1
+     - The datasheet gave no amplitude for the trim's readings, and a nominal 100 mVpp tone reads more lag at 5 MHz.
+     - medium
+     - The datasheet and the trim's docstring call the readings small-signal, taken with a small tone.
+     - none; a change to the documents.
+     - fixed in the datasheet, section 5
 
 6 Attempts on the rows still open
 =================================

@@ -276,7 +276,13 @@ def _revisit(first, sweep, start, target):
 # ---------------------------------------------------------------------------
 
 def trim(measure):
-    """Find FCODE and RCODE from measure(fcode, rcode) -> {Hz: complex H}."""
+    """Find FCODE and RCODE from measure(fcode, rcode) -> {Hz: complex H}.
+
+    measure sets the codes and returns the tap's small-signal complex response
+    at 5 MHz, 10 MHz and 200 kHz. A tone as large as the nominal 100 mVpp
+    input reads more lag at 5 MHz and moves FCODE, so the readings must be
+    taken with a small tone.
+    """
     bench = _Bench(measure)
 
     # Frequency code

@@ -70,7 +70,7 @@ Each section's common-mode loop then settles its wells through their 4 MOhm feed
 
 ## 5 Trim procedure
 
-The tester calls `retlag.trim.trim(measure)` once per part at 1.2 V and 27 C. `measure(fcode, rcode)` sets the codes, measures the tap's complex response at 5 MHz, 10 MHz and 200 kHz, and returns them as a mapping of frequency in Hz to the complex output over input. The procedure returns a `TrimResult` with the codes to store, the number of measurements, and the residual phase and gain-ratio errors.
+The tester calls `retlag.trim.trim(measure)` once per part at 1.2 V and 27 C. `measure(fcode, rcode)` sets the codes, measures the tap's small-signal complex response at 5 MHz, 10 MHz and 200 kHz (the benches take it by AC analysis), and returns them as a mapping of frequency in Hz to the complex output over input. A tone as large as the nominal 100 mVpp input reads more lag at 5 MHz and moves FCODE, so the readings must be taken with a small tone. The procedure returns a `TrimResult` with the codes to store, the number of measurements, and the residual phase and gain-ratio errors.
 
 The procedure runs in three steps:
 1. FCODE is found by bisection, with RCODE at 8, so that the phase of the inverted tap at 5 MHz equals minus the buffer's lag of 1.2 degrees. Each section's 90-degree frequency is then centred on 5 MHz.
