@@ -25,7 +25,7 @@ XMP4   bit4      IREF      VDD       VDD       sg13_lv_pmos  w=16u   l=10u    ng
 * ----------------------------------------------------------------------------
 * IFR comes from a second unit array fed from I_MIX, a mix of I_REF and a
 * Vgs/R current that falls about 0.13 %/K, so I01 still scales with FCODE but
-* rises about 0.48 %/K at tt instead of 0.54 %/K, and gm1 tracks gm2.
+* rises about 0.47 %/K at tt instead of 0.54 %/K, and gm1 tracks gm2.
 * The slope is set by NC, the number of the 16 mix units that XMQC takes from
 * Vgs/R (XMQA takes the other 16 - NC from I_REF). Each unit moved lowers the
 * slope by about 0.04 %/K. The tap's f90 drift was 6.6 % at NC = 3 and 2.7
@@ -33,6 +33,16 @@ XMP4   bit4      IREF      VDD       VDD       sg13_lv_pmos  w=16u   l=10u    ng
 * XRQ makes one Vgs/R unit equal to I_REF/58 at tt, 27 C, so IFR is unchanged
 * there. Over process it moves by about +-1.5 % at 27 C, which the RCODE range
 * absorbs.
+*
+* A Vgs/R unit follows Vth/R while I_REF follows about 1/R^2, so the Vgs/R
+* share of the mix is 7 % at ff and 10 % at ss (27 C, NC = 1.5), and I01
+* rises faster with fast NMOS. NC = 1.75 takes out the cold tilt that this
+* leaves at ff.
+*
+* The second array's offset is three units above the first, so I01 grows a
+* little slower with FCODE than the other section currents. gm1 grows faster
+* with current than gm2, and this holds the trimmed gain ratio within about
+* 0.005 dB a code, so the trim's FCODE revisit leaves its RCODE step intact.
 
 * Vgs over rppd
 XMQP   slope_bias IREF       VDD       VDD       sg13_lv_pmos  w=5u    l=10u    ng=5    $ 5 units bias XMQ1
@@ -42,15 +52,15 @@ XRQ    slope_vgs  VSS        VSS                 rppd          w=0.5u  l=346.5u 
 XMQD   slope      slope      VDD       VDD       sg13_lv_pmos  w=8u    l=10u    ng=8    $ 8 units
 
 * mix of I_REF and Vgs/R
-XMQA   mix        IREF       VDD       VDD       sg13_lv_pmos  w=14.5u l=10u    ng=14   $ NA = 14.5 units of I_REF
-XMQC   mix        slope      VDD       VDD       sg13_lv_pmos  w=1.5u  l=10u    ng=1    $ NC = 1.5 units of Vgs/R, the slope knob
+XMQA   mix        IREF       VDD       VDD       sg13_lv_pmos  w=14.25u l=10u   ng=14   $ NA = 14.25 units of I_REF
+XMQC   mix        slope      VDD       VDD       sg13_lv_pmos  w=1.75u l=10u    ng=1    $ NC = 1.75 units of Vgs/R, the slope knob
 XMQN   mix        mix        VSS       VSS       sg13_lv_nmos  w=20u   l=6u     ng=4    $ 16 units, near the output sink density
 XMQB   mix_sink   mix        VSS       VSS       sg13_lv_nmos  w=20u   l=6u     ng=4    $ matches XMQN
 XMQO   mix_ref    cascode    mix_sink  VSS       sg13_lv_nmos  w=15u   l=4u     ng=3    $ cascode, 57 mV margin at ss hot
-XMRI   mix_ref    mix_ref    VDD       VDD       sg13_lv_pmos  w=16u   l=10u    ng=16   $ 16 units, unit current as in XMPI
+XMRI   mix_ref    mix_ref    VDD       VDD       sg13_lv_pmos  w=16.9u l=10u    ng=17   $ 16.9 units, IFR equals I_F at FCODE 15
 
 * second unit array
-XMRO   sum_ratio  mix_ref    VDD       VDD       sg13_lv_pmos  w=38u   l=10u    ng=38   $ offset, 38 units as XMPO
+XMRO   sum_ratio  mix_ref    VDD       VDD       sg13_lv_pmos  w=41u   l=10u    ng=41   $ offset, 41 units
 XMR0   ratio0     mix_ref    VDD       VDD       sg13_lv_pmos  w=1u    l=10u    ng=1    $ 1 unit
 XMR1   ratio1     mix_ref    VDD       VDD       sg13_lv_pmos  w=2u    l=10u    ng=2    $ 2 units
 XMR2   ratio2     mix_ref    VDD       VDD       sg13_lv_pmos  w=4u    l=10u    ng=4    $ 4 units
