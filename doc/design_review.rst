@@ -485,7 +485,7 @@ With the loop held open at an end the output common mode itself moves by up to 1
 5 Findings on the second build and on revision 3
 ================================================
 
-The second build was reviewed with the cell netlists, the notes, the pending list and a clean-clone run of CI (findings C1 to C12), and revision 3 of the plan was reviewed twice by arithmetic (D1 to D5 and E1 to E3). Finding F1 was found on the built revision 3. The table keeps each finding with the fix taken on revision 3, the run that covers it and its result. The sensor bench's figures come from ``make sensor`` (80 crossings, schematic), the cmfb and headroom figures from their deck benches on the schematic (they instance allpass and cmfb directly), and the rest from the whole run with both sections extracted (the offset and startup decks instance the whole tap, so they simulate the extracted sections too).
+The second build was reviewed with the cell netlists, the notes, the pending list and a clean-clone run of CI (findings C1 to C12), and revision 3 of the plan was reviewed twice by arithmetic (D1 to D5 and E1 to E3). Findings F1 and F2 were found on the built revision 3. The table keeps each finding with the fix taken on revision 3, the run that covers it and its result. The sensor bench's figures come from ``make sensor`` (80 crossings, schematic), the cmfb and headroom figures from their deck benches on the schematic (they instance allpass and cmfb directly), and the rest from the whole run with both sections extracted (the offset and startup decks instance the whole tap, so they simulate the extracted sections too).
 
 .. list-table::
    :header-rows: 1
@@ -502,25 +502,25 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
      - high
      - Each Mx in its own n-well, bootstrapped to its own G by a PMOS capacitor; removal and output sinks at twice the density.
      - noise bench at tt and at ss, 85 C, 1.08 V; ``make sensor``.
-     - fixed: noise 200.2 uVrms at tt and 208 uVrms at ss, 85 C (whole run); a_x 0.959 to 0.978 at every crossing; flat section gain 0.58 to 0.79, under 0.65 at 16 cold FCODE 0 crossings (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring)
+     - fixed: noise 200.4 uVrms at tt and 211.0 uVrms at ss, 85 C (whole run); a_x 0.959 to 0.978 at every crossing; flat section gain 0.58 to 0.79, under 0.65 at 16 cold FCODE 0 crossings (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring)
    * - C2
      - No actuator with the wells tied covers the level span of 173 to 210 mV.
      - high
      - The loop drives the split wells through rhigh feeds of 4 MOhm; Mx at W 300 um centres the span as far as the window allows.
      - ``make sensor``; cmfb bench at every corner.
-     - partly fixed: the setting spans -473 to +416 mV, with under 20 % spare at 29 crossings at the floor and 11 at the top (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring); every loop that crosses over keeps 65.7 degrees or more, but section 1's loop at ff, 85 C, 1.32 V, FCODE 31 has -0.4 dB of gain and no crossover, so cmfb_phase_margin is pending (cmfb bench, schematic)
+     - partly fixed: the setting spans -473 to +416 mV, with under 20 % spare at 29 crossings at the floor and 11 at the top (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring); every loop that crosses over keeps 65.7 degrees or more, but section 1's loop at ff, 85 C, 1.32 V, FCODE 31 has -0.5 dB of gain and no crossover, so cmfb_phase_margin is pending (cmfb bench, schematic)
    * - C3
      - Tying the wells raises the flat gain and THD (-35.7 dBc at sf and ss, -20 C).
      - high
      - Three attempts on M1's size, M2's overdrive and I02 (design note on THD with the split wells); noise has the priority, so THD stays in the pending list.
      - thd bench at every corner; ``make sensor`` prints M2's swing.
-     - failed: thd -34.5 dBc at sf; M2 swings 95 to 115 % of its bias peak to peak at sf, -20 C, 1.08 V (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring)
+     - failed: thd -34.7 dBc at sf; M2 swings 95 to 115 % of its bias peak to peak at sf, -20 C, 1.08 V (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring)
    * - C4
      - An AC-coupled gate capacitor sits near threshold, and f90 drifted 4.9 to 8.6 %.
      - medium
      - No coupling capacitor; the floating capacitor stays an NMOS gate capacitor between G and the output.
      - ac bench at the supply and temperature ends at every corner.
-     - fixed: f90_drift 2.72 % at fs, 85 C, 1.32 V (whole run)
+     - fixed: f90_drift 2.43 % at ss, -20 C, 1.32 V (whole run)
    * - C5
      - A second DC state at ss, -20 C, 1.08 V (VCM near 0.12 V), hidden by a VCM nodeset.
      - high
@@ -538,7 +538,7 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
      - high
      - The actuator stays on the Mx wells; Mx's size and I02 set the span's place in the window.
      - ``make sensor``; headroom row.
-     - partly fixed: see C2 and E1; headroom -210 mV at fs, -20 C (deck bench, schematic)
+     - partly fixed: see C2 and E1; headroom -211 mV at fs, -20 C (deck bench, schematic)
    * - C8
      - The M1 tail keeps -76 mV (fs) and -65 mV (ss) hot at VCM + 30 mV.
      - high
@@ -592,7 +592,7 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
      - medium
      - No signal path is cut; the wells' corner sits near 4 kHz.
      - ac bench; flatness row.
-     - fixed: flatness 0.371 dB at ss (whole run)
+     - fixed: flatness 0.343 dB at ss (whole run)
    * - D5
      - cap_cmim in the signal path breaks the MOS-only sections.
      - high
@@ -610,19 +610,25 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
      - medium
      - The ratio DAC's reference gets its own slope; this section needs about 0.48 %/K, not 0.2 %/K (design note on the ratio reference slope).
      - ac bench at the ends at every corner.
-     - fixed: f90_drift 2.72 % at fs, 85 C, 1.32 V (whole run)
+     - fixed: f90_drift 2.43 % at ss, -20 C, 1.32 V (whole run)
    * - E3
      - The spread of k costs flatness and f90.
      - medium
      - C_b of 4000 um^2; the drawn well's junction of 1.03 pF is carried in the tap's netlist (design note on the bootstrap follow factor).
      - ``make sensor``; ac bench.
-     - failed: k 0.912 to 0.978, under 0.93 at 58 crossings (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring); flatness 0.371 dB at ss (whole run)
+     - failed: k 0.912 to 0.978, under 0.93 at 58 crossings (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring); flatness 0.343 dB at ss (whole run)
    * - F1
      - The datasheet gave no amplitude for the trim's readings, and a nominal 100 mVpp tone reads more lag at 5 MHz.
      - medium
      - The datasheet and the trim's docstring call the readings small-signal, taken with a small tone.
      - none; a change to the documents.
      - fixed in the datasheet, section 5
+   * - F2
+     - Codes held, flatness was 0.417 dB at ff, -20 C, 1.32 V.
+     - medium
+     - Ratio array offset 41 units and NC 1.75 (design note on the flatness tilt).
+     - ac bench at the supply and temperature ends.
+     - fixed: worst 0.343 dB (whole run)
 
 6 Attempts on the rows still open
 =================================
@@ -637,14 +643,14 @@ Each row that the whole run still misses had at least three attempts, each recor
      - Whole-run figure
      - Attempts (design note)
    * - thd
-     - -34.5 dBc at sf
+     - -34.6 dBc at ss
      - M1 at W 60 um, with and without 10 % more tail current; M2 at W 12 um for a higher overdrive; I02 1.3 times with M2's gm held; I02 raised 40 % (THD with the split wells). Revision 2's attempts are in the note on cold THD.
    * - headroom
-     - -210 mV at fs, -20 C
+     - -211 mV at fs, -20 C
      - Mx at W 120, 150, 200, 300 and 400 um and I02 raised 20 % to place the wells' span in the window (the wells' window); the loop's driver resized (the loop's phase margin)
    * - cmfb_dc_gain
      - not measured
      - the same five Mx widths and the I02 rise (the wells' window)
    * - common_mode_flatness
-     - 0.79 dB at ff, -20 C, 1.32 V
-     - the ratio reference's slope at NC 1, 1.5, 2 and 3, the trim's ratio target at -0.3, -0.4, -0.5 and -0.6 dB, and I02 raised 20 % (the ratio reference slope; the flatness tilt)
+     - 0.745 dB at ss, -20 C, 1.08 V
+     - the ratio reference's slope at NC 1, 1.5, 1.75, 2 and 3, its array offset at 41 units, the trim's ratio target at -0.3, -0.4, -0.5 and -0.6 dB, and I02 raised 20 % (the ratio reference slope; the flatness tilt)

@@ -89,37 +89,38 @@ The procedure takes at most 20 measurements, 14 at tt. It raises `TrimError`, an
 
 ## 6 Electrical characteristics
 
-The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml` in `.ci/run` on a clean clone at commit 4b77b75). The ac, thd, noise, power, tap and model benches simulate both sections drawn and extracted by Magic (capacitance only), with the bias, DACs and buffer on their schematics. The offset and startup benches are decks that instance the whole tap, so they simulate the extracted sections as well. The cmfb and headroom benches are decks that instance the section's allpass and cmfb cells directly, so their rows come from the schematic. The figure is the worst over every corner and condition of the row.
+The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml` on a clean clone at commit aca2f2a). The ac, thd, noise, power, tap and model benches simulate both sections drawn and extracted by Magic (capacitance only), with the bias, DACs and buffer on their schematics. The offset and startup benches are decks that instance the whole tap, so they simulate the extracted sections as well. The cmfb and headroom benches are decks that instance the section's allpass and cmfb cells directly, so their rows come from the schematic. The figure is the worst over every corner and condition of the row.
 
 | Row | Limit | Figure (where) | Bench | Sections | Status |
 |---|---|---|---|---|---|
-| f90_trimmed | at most 2 % | 0.632 % at ff, 27 C, 1.2 V | ac | extracted | met |
-| f90_drift | at most 6 % | 2.72 % at fs, 85 C, 1.32 V | ac | extracted | met |
-| flatness | at most 0.4 dB | 0.371 dB at ss | ac | extracted | met |
+| f90_trimmed | at most 2 % | 0.387 % at tt, 27 C, 1.2 V | ac | extracted | met |
+| f90_drift | at most 6 % | 2.43 % at ss, -20 C, 1.32 V | ac | extracted | met |
+| flatness | at most 0.4 dB | 0.343 dB at ss | ac | extracted | met |
+| flatness_crossings | at most 0.4 dB | 0.343 dB at ss, -20 C, 1.08 V | ac | extracted | met |
 | thd | at most -40 dBc | -34.6 dBc at ss | thd | extracted | missed |
-| noise_typical | at most 200 uVrms | 200.2 uVrms at tt | noise | extracted | missed |
-| noise_slow_hot | at most 200 uVrms | 208.0 uVrms at ss, 85 C, 1.08 V | noise | extracted | missed |
-| trim_yield | at least 0.95 | 1.00, 40 of 40 samples at ss, 27 C, 1.2 V | ac | extracted | met |
+| noise_typical | at most 200 uVrms | 200.4 uVrms at tt | noise | extracted | missed |
+| noise_slow_hot | at most 200 uVrms | 211.0 uVrms at ss, 85 C, 1.08 V | noise | extracted | missed |
+| trim_yield | at least 0.95 | 0.975, 39 of 40 samples at ss, 27 C, 1.2 V | ac | extracted | met |
 | offset_sigma | at most 4 mV | 2.17 mV at ss, 27 C, 1.2 V, sigma of 40 samples | offset | extracted | met |
 | power | at most 1.6 mW | 1.423 mW at tt | power | extracted | met |
-| function_typical | at most 2.3 deg | 2.17 deg at tt | tap | extracted | met |
-| function_corners | at most 7.1 deg | 4.72 deg at sf | tap | extracted | met |
+| function_typical | at most 2.3 deg | 2.26 deg at tt | tap | extracted | met |
+| function_corners | at most 7.1 deg | 3.86 deg at sf | tap | extracted | met |
 | cmfb_phase_margin | at least 55 deg | no crossover at ff, FCODE 31 | cmfb | schematic | missed |
 | bias_startup | at least 1 flag | 1 at every corner | startup | extracted | met |
 | model_f90 | at most 3 % | 0.235 % at fs | model | extracted | met |
 | thd_stretch | at most -46 dBc | -34.6 dBc at ss | thd | extracted | stretch, missed |
-| noise_typical_stretch | at most 120 uVrms | 200.2 uVrms at tt | noise | extracted | stretch, missed |
-| noise_slow_hot_stretch | at most 120 uVrms | 208.0 uVrms at ss, 85 C, 1.08 V | noise | extracted | stretch, missed |
+| noise_typical_stretch | at most 120 uVrms | 200.4 uVrms at tt | noise | extracted | stretch, missed |
+| noise_slow_hot_stretch | at most 120 uVrms | 211.0 uVrms at ss, 85 C, 1.08 V | noise | extracted | stretch, missed |
 
 The project adds five rows of its own, which the same run judges.
 
 | Row | Limit | Figure (where) | Bench | Sections | Status |
 |---|---|---|---|---|---|
-| headroom | at least 50 mV | -210 mV at fs, -20 C | headroom | schematic | missed |
-| cmfb_dc_gain | at least 30 dB | no figure at ff, where the loop does not cross over; 14.5 dB at fs, -20 C, FCODE 0 | cmfb | schematic | missed |
-| power_corners | at most 2.64 mW | 2.156 mW at ff | power | extracted | met |
-| common_mode_f90 | at most 6 % | 3.87 % at tt, 85 C, 1.32 V | ac | extracted | met |
-| common_mode_flatness | at most 0.4 dB | 0.790 dB at ff, -20 C, 1.32 V | ac | extracted | missed |
+| headroom | at least 50 mV | -211 mV at fs, -20 C | headroom | schematic | missed |
+| cmfb_dc_gain | at least 30 dB | no figure at ff, where the loop does not cross over; 14.3 dB at fs, -20 C, FCODE 0 | cmfb | schematic | missed |
+| power_corners | at most 2.64 mW | 2.158 mW at ff | power | extracted | met |
+| common_mode_f90 | at most 6 % | 4.15 % at ss, -20 C, 1.32 V | ac | extracted | met |
+| common_mode_flatness | at most 0.4 dB | 0.745 dB at ss, -20 C, 1.08 V | ac | extracted | missed |
 
 ## 7 Rows not yet met
 
@@ -127,27 +128,27 @@ The rows below stand in `signoff/pending`, each with its figure and the design n
 
 | Row | Figure | Cause, in short |
 |---|---|---|
-| thd | -34.6 dBc at ss and sf | M2's current swings 95 to 115 % of its bias peak to peak cold at 50 mV peak, and the split wells raise the section gain that feeds section 2 |
-| noise_typical | 200.2 uVrms at tt | the drawn section's wiring (216 fF between GP and GN, 218 fF between OUTP and OUTN, 100 fF from each G to the other output) lowers each section's flat gain on the extracted netlist, so section 2 and the buffer are referred through less gain |
-| noise_slow_hot | 208.0 uVrms at ss, 85 C, 1.08 V | as noise_typical |
-| cmfb_phase_margin | no crossover at ff, 85 C, 1.32 V, FCODE 31 | the wells sit at the top of their range there and section 1's loop gain is -0.4 dB |
-| headroom | -210 mV at fs, -20 C | the loop's well driver leaves saturation where the wells' span runs past the window, at the cold floor (fs, tt, ss) and the hot top at 1.08 V |
-| cmfb_dc_gain | 14.5 dB at fs, -20 C, FCODE 0 | the loop sits near an end of the wells' range at fs, -20 C, FCODE 0 and at ff, 85 C, FCODE 31 |
-| common_mode_flatness | 0.790 dB at ff, -20 C, 1.32 V | a 30 mV common-mode step moves the output node, and through the sinks' and the copy's output conductance of 12 to 20 % of gm2, the gain ratio |
+| thd | -34.6 dBc at ss and -34.7 dBc at sf | M2's current swings 95 to 115 % of its bias peak to peak cold at 50 mV peak, and the split wells raise the section gain that feeds section 2 |
+| noise_typical | 200.4 uVrms at tt | the drawn section's wiring (216 fF between GP and GN, 218 fF between OUTP and OUTN, 100 fF from each G to the other output) lowers each section's flat gain on the extracted netlist, so section 2 and the buffer are referred through less gain |
+| noise_slow_hot | 211.0 uVrms at ss, 85 C, 1.08 V | as noise_typical |
+| cmfb_phase_margin | no crossover at ff, 85 C, 1.32 V, FCODE 31 | the wells sit at the top of their range there and section 1's loop gain is -0.5 dB |
+| headroom | -211 mV at fs, -20 C | the loop's well driver leaves saturation where the wells' span runs past the window, at the cold floor (fs, tt, ss) and the hot top at 1.08 V |
+| cmfb_dc_gain | 14.3 dB at fs, -20 C, FCODE 0 | the loop sits near an end of the wells' range at fs, -20 C, FCODE 0 and at ff, 85 C, FCODE 31 |
+| common_mode_flatness | 0.745 dB at ss, -20 C, 1.08 V | a 30 mV common-mode step moves the output node, and through the sinks' and the copy's output conductance of 12 to 20 % of gm2, the gain ratio |
 
 ## 8 Section model
 
 The section model (`retlag/model.py`) solves the node equations of one section, at the sensor's G node, the output, the diode node and the mirror, with the parameters of Retlag Architecture, section 3.1 and the corrections of the allpass paper's section 4 (Cgd1 and Co; gmb2 is zero, since each M2 has its bulk on its source). Each sensor well follows its G node in the band through its bootstrap capacitor and is held by the loop below a corner near 3 kHz. Section 2's input is the load on section 1. The model bench takes every parameter from the operating point of the tap at the codes of reset (FCODE 16, RCODE 8) on the extracted netlist and compares the model with section 1's own AC response in the same run. Its noise is a cascade of section 1, section 2 and the buffer, each stage's own output noise taken from its generators in the same run's .noise and referred to the input frequency by frequency.
 
-The table gives the model's error against the transistors at each corner (model bench in the whole run at 4b77b75).
+The table gives the model's error against the transistors at each corner (model bench in the whole run at aca2f2a).
 
 | Corner | f90 | Flat gain at 1 MHz | Input noise, 0.5 to 10 MHz |
 |---|---|---|---|
-| tt, 27 C, 1.2 V | 0.215 % | 0.171 % | 0.82 % (193.1 against 194.7 uVrms) |
-| ss, -20 C, 1.08 V | 0.217 % | 0.155 % | 0.94 % (171.6 against 173.2 uVrms) |
-| ff, 85 C, 1.32 V | 0.109 % | 0.153 % | 0.53 % (191.5 against 192.5 uVrms) |
-| sf, -20 C, 1.08 V | 0.185 % | 0.151 % | 0.84 % (170.6 against 172.0 uVrms) |
-| fs, -20 C, 1.08 V | 0.235 % | 0.185 % | 0.92 % (191.3 against 193.1 uVrms) |
+| tt, 27 C, 1.2 V | 0.215 % | 0.172 % | 0.82 % (193.6 against 195.2 uVrms) |
+| ss, -20 C, 1.08 V | 0.216 % | 0.154 % | 0.93 % (170.2 against 171.8 uVrms) |
+| ff, 85 C, 1.32 V | 0.110 % | 0.155 % | 0.53 % (193.5 against 194.5 uVrms) |
+| sf, -20 C, 1.08 V | 0.184 % | 0.150 % | 0.83 % (169.6 against 171.0 uVrms) |
+| fs, -20 C, 1.08 V | 0.235 % | 0.185 % | 0.92 % (190.8 against 192.6 uVrms) |
 
 At ss, 85 C, 1.08 V, the noise rows' condition, the model bench run alone gives 0.229 % on f90, 0.160 % on flat gain and 0.77 % on noise (196.5 against 198.0 uVrms). The model's long records over temperature and mismatch are in `doc/records.md`.
 

@@ -31,3 +31,28 @@ On the revision 3 section the -0.3 dB target left the tap over the limit at ss a
 The -0.5 dB target is kept, with the 58-unit DAC and I02 raised by about 20 %. Targets of -0.4 and -0.6 dB on the 58-unit DAC before the I02 rise gave 0.44 and 0.65 dB (ac bench, schematic). With Mx then widened to W 300 um for the loop (design note on the sensor wells' window) the same bench gave 0.27 dB at worst (ss).
 
 The common-mode flatness, the tap's flatness with the input 30 mV off VCM, stays over its 0.4 dB limit through all of these. Its worst figure on the same runs was 0.89 dB (NC 1.5, -0.3 dB), 0.99 dB (NC 2), 0.75 dB (NC 1), 0.84, 0.81 and 0.83 dB (targets -0.4, -0.5 and -0.6 dB), 0.88 dB (I02 raised) and 0.75 dB (Mx at W 300 um). A 30 mV step moves the output node's voltage and with it the sinks' and the copy's currents through their output conductance, 12 to 20 % of gm2 (sensor bench), so gm2 and K_eff, and with them the gain ratio, move with the common mode.
+
+## Fast corner at the cold end
+
+The row flatness_crossings judges the same ripple at 1.08 and 1.32 V and -20 and 85 C at tt, ss and ff. On the circuit of 8b98c5e the ac bench gave 0.417 dB at ff, -20 C, 1.32 V with the trimmed codes (FCODE 5, RCODE 10) held. With mismatch, 7 of 10 samples trimmed at ff missed there, by up to 0.55 dB.
+
+Cause, from the ac bench at the 20 ends of the five corners and from a copy of the model bench set to the trimmed codes: with the codes held the tap's gain ratio of 200 kHz to 10 MHz rises at every end except ff cold, where it falls (by 0.05 dB at 1.08 V and 0.19 dB at 1.32 V from its value at 27 C). Two things in the ratio reference put ff there.
+
+- The trim sets RCODE at the FCODE of its first search and then revisits FCODE, which moved by 3 codes at ff and 6 at ss. I01 scaled with FCODE like every other section current, but gm1 grows faster with current than gm2, so the gain ratio moved by 0.044 dB a code at ff, 0.030 at tt and 0.019 at ss. The revisit left ff at -0.62 dB against the -0.5 dB target and ss at -0.21 dB.
+- A Vgs/R unit of the mix follows Vth/R while I_REF follows about 1/R^2, so the Vgs/R share of the mix was 7.4 % at ff and 10.3 % at ss (27 C, operating point of the ac bench). I01 therefore rose faster with temperature at ff. From 27 to -20 C, gm1/gm2 fell by 1.5 % at ff (1.32 V) and rose by 0.7 % at ss (1.08 V).
+
+Attempts, each on a what-if copy of the tap with real devices, ac bench at the 20 supply and temperature ends of the five corners (both sections extracted):
+
+| attempt | change | worst flatness | ff, -20 C, 1.32 V | ff trim ratio |
+|---|---|---|---|---|
+| 0 | design as it was | 0.417 dB (ff, -20 C, 1.32 V) | 0.417 dB | -0.62 dB |
+| 1 | ratio array offset of 41 units, diode at 16.9 units | 0.414 dB (ff, 85 C, 1.08 V) | 0.245 dB | -0.32 dB |
+| 2 | NC of 1.75 | 0.475 dB (ss, -20 C, 1.08 V) | 0.381 dB | -0.64 dB |
+| 3 | attempts 1 and 2 (kept) | 0.343 dB (ss, -20 C, 1.08 V) | 0.233 dB | -0.38 dB |
+| 4 | attempt 3 with an RCODE step of 1/96 of I_F (offset 87) | 0.360 dB (ss, -20 C, 1.08 V) | 0.352 dB | -0.61 dB |
+
+Attempt 1 holds the ratio within 0.005 dB a code through the revisit, but ff then landed on the other RCODE of the step, 0.18 dB above its target, and the hot end went over. Attempt 2 lowers I01's slope by about 0.01 %/K (0.47 %/K at tt), which takes out the cold fall at ff, and raised ss, -20 C to 0.475 dB where ss still landed 0.29 dB high. Attempt 4 lands closer to the target but leaves ss three codes from the bottom of the RCODE range, and it was not kept.
+
+With mismatch, 10 samples trimmed at ff on the copies of attempts 3 and 4 each left one sample over the limit at ff, -20 C, 1.32 V (0.464 and 0.452 dB), and none at the other three ends of ff. On the copy of attempt 3, trim_yield at ss was 39 of 40 (one sample with its two sections 3.5 % apart), thd -34.64 dBc at ss and -34.73 dBc at sf, and noise 200.4 uVrms at tt and 211.0 uVrms at ss, 85 C, 1.08 V. Every operating point of these runs had its reference current between 6.5 and 15.9 uA and VCM between 0.21 and 0.33 V.
+
+Kept: attempt 3, in `cells/freq_dac.spice`. The whole run at aca2f2a gives the same flatness, at most 0.343 dB at the ends of tt, ss and ff (ss, -20 C, 1.08 V) and 0.177 dB at ff, 85 C, 1.32 V. Against the whole run at 4b77b75, f90_drift went from 2.72 to 2.43 %, common_mode_flatness from 0.790 to 0.745 dB, thd from -34.6 to -34.64 dBc, noise from 200.2 to 200.4 uVrms at tt and from 208.0 to 211.0 uVrms at ss, 85 C, function_typical from 2.17 to 2.26 degrees (tt trims 0.09 degrees nearer its phase target), and trim_yield from 40 to 39 of 40. The share of Vgs/R still depends on process, so the tilt at ff spans about 1 dB between its temperature ends, and the landing of the 0.4 dB RCODE step decides how close its ends come to the limit.

@@ -23,4 +23,6 @@ In the circuit the slope is set by NC, the number of the 16 mix units of the fre
 | 1.5 (kept) | 3.19 % |
 | 1 | 2.69 % |
 
-NC 1.5 is kept. NC 1 left the flatness row at 0.47 dB at ff and NC 2 at 0.41 dB at sf (ac bench, the same runs, ratio target -0.3 dB), and NC 1.5 sits between them; the flatness that remains is taken up by the trim's ratio target (design note on the flatness tilt).
+NC 1.5 was kept then. NC 1 left the flatness row at 0.47 dB at ff and NC 2 at 0.41 dB at sf (ac bench, the same runs, ratio target -0.3 dB), and NC 1.5 sits between them; the flatness that remains is taken up by the trim's ratio target (design note on the flatness tilt).
+
+NC is now 1.75, together with a ratio array offset of 41 units, because the Vgs/R share of the mix is smaller at ff than at ss and left the tap's flatness over the limit at ff, -20 C, 1.32 V (design note on the flatness tilt).
