@@ -568,7 +568,7 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
      - low
      - The buffer is the model's third noise stage, and every stage is referred frequency by frequency through the model's response (design note on the model's noise with the buffer).
      - model bench, noise_error_pct and flat_gain_error_pct.
-     - fixed: noise within 0.53 to 0.94 % and flat gain within 0.19 % at the five corners (whole run at 4b77b75), and noise within 0.77 % at ss, 85 C, 1.08 V (model bench run alone)
+     - fixed: noise within 0.53 to 0.93 % and flat gain within 0.19 % at the five corners (whole run at aca2f2a), and noise within 0.77 % at ss, 85 C, 1.08 V (model bench run alone at aca2f2a)
    * - D1
      - With M2's gate on the loop, LEVEL needs more room than 1.08 V gives.
      - high

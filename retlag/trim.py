@@ -38,13 +38,15 @@ BUFFER_LAG_DEG = 1.2
 # side to keep its lag near 1.2 degrees.
 PHASE_TARGET_DEG = -BUFFER_LAG_DEG
 
-# The gain ratio of 200 kHz to 10 MHz is trimmed 0.5 dB low at 1.2 V and
-# 27 C. Hot at ff and cold at ss the low-frequency gain rises against the high
-# with the codes held, so a flat trim leaves those corners at the flatness
-# limit; one RCODE step moves the ratio by about 0.3 dB. With the split
-# sensor wells 0.3 dB low left ss at 0.50 dB and ff at 0.43 dB, and 0.5 dB
-# low left every corner within 0.28 dB (design note on the flatness tilt).
-RATIO_TARGET_DB  = -0.5
+# The gain ratio of 200 kHz to 10 MHz is trimmed 0.45 dB low at 1.2 V and
+# 27 C. With the codes held the low-frequency gain rises against the high at
+# the supply and temperature ends, most at ss cold and at tt and ff hot, so a
+# flat trim leaves those ends at the flatness limit. One RCODE step moves the
+# ratio by 0.38 to 0.44 dB, so the trimmed ratio lands within about 0.2 dB of
+# the target, and the target sits in the middle of the landings that keep
+# each process within the limit over its ranges (design note on the flatness
+# tilt).
+RATIO_TARGET_DB  = -0.45
 
 # The bound holds by construction: _Bench refuses any reading past the limit.
 # The FCODE search takes at most 7 readings and the RCODE search at most 5 new

@@ -74,7 +74,7 @@ The tester calls `retlag.trim.trim(measure)` once per part at 1.2 V and 27 C. `m
 
 The procedure runs in three steps:
 1. FCODE is found by bisection, with RCODE at 8, so that the phase of the inverted tap at 5 MHz equals minus the buffer's lag of 1.2 degrees. Each section's 90-degree frequency is then centred on 5 MHz.
-2. RCODE is found by bisection at that FCODE, so that the gain at 200 kHz lies 0.5 dB below the gain at 10 MHz. The offset is set against the tilt that the tap takes at the temperature ends with its codes held.
+2. RCODE is found by bisection at that FCODE, so that the gain at 200 kHz lies 0.45 dB below the gain at 10 MHz. The offset is set against the tilt that the tap takes at the temperature ends with its codes held.
 3. FCODE is revisited from its first value at the new RCODE.
 
 The procedure takes at most 20 measurements, 14 at tt. It raises `TrimError`, and the part must be binned, in the cases below.
@@ -150,7 +150,7 @@ The table gives the model's error against the transistors at each corner (model 
 | sf, -20 C, 1.08 V | 0.184 % | 0.150 % | 0.83 % (169.6 against 171.0 uVrms) |
 | fs, -20 C, 1.08 V | 0.235 % | 0.185 % | 0.92 % (190.8 against 192.6 uVrms) |
 
-At ss, 85 C, 1.08 V, the noise rows' condition, the model bench run alone gives 0.229 % on f90, 0.160 % on flat gain and 0.77 % on noise (196.5 against 198.0 uVrms). The model's long records over temperature and mismatch are in `doc/records.md`.
+At ss, 85 C, 1.08 V, the noise rows' condition, the model bench run alone at aca2f2a gives 0.229 % on f90, 0.161 % on flat gain and 0.77 % on noise (197.5 against 199.1 uVrms). The model's long records over temperature and mismatch are in `doc/records.md`.
 
 ## 9 Typical curves
 

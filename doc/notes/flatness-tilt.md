@@ -19,7 +19,7 @@ The whole run on the extracted sections with attempt 3 and the buffer at 120 uA 
 
 ## Revision 3
 
-On the revision 3 section the -0.3 dB target left the tap over the limit at ss and ff, so the ratio target (RATIO_TARGET_DB in `retlag/trim.py`) is now -0.5 dB. The ac bench on the schematic gave these flatness figures with the ratio reference at NC 1.5 (design note on the ratio reference slope):
+On the revision 3 section the -0.3 dB target left the tap over the limit at ss and ff, so the ratio target (RATIO_TARGET_DB in `retlag/trim.py`) was set to -0.5 dB. The ac bench on the schematic gave these flatness figures with the ratio reference at NC 1.5 (design note on the ratio reference slope):
 
 | ratio target | frequency DAC | I02 | flatness |
 |---|---|---|---|
@@ -28,7 +28,7 @@ On the revision 3 section the -0.3 dB target left the tap over the limit at ss a
 | -0.5 dB | 58 units (design note on the FCODE step) | first cut | 0.44 to 0.65 dB at ss, trimmed at RCODE 1 to 2 |
 | -0.5 dB | 58 units | about 20 % up (design note on the sensor wells' window) | within 0.26 dB |
 
-The -0.5 dB target is kept, with the 58-unit DAC and I02 raised by about 20 %. Targets of -0.4 and -0.6 dB on the 58-unit DAC before the I02 rise gave 0.44 and 0.65 dB (ac bench, schematic). With Mx then widened to W 300 um for the loop (design note on the sensor wells' window) the same bench gave 0.27 dB at worst (ss).
+The -0.5 dB target was kept then, with the 58-unit DAC and I02 raised by about 20 %. Targets of -0.4 and -0.6 dB on the 58-unit DAC before the I02 rise gave 0.44 and 0.65 dB (ac bench, schematic). With Mx then widened to W 300 um for the loop (design note on the sensor wells' window) the same bench gave 0.27 dB at worst (ss).
 
 The common-mode flatness, the tap's flatness with the input 30 mV off VCM, stays over its 0.4 dB limit through all of these. Its worst figure on the same runs was 0.89 dB (NC 1.5, -0.3 dB), 0.99 dB (NC 2), 0.75 dB (NC 1), 0.84, 0.81 and 0.83 dB (targets -0.4, -0.5 and -0.6 dB), 0.88 dB (I02 raised) and 0.75 dB (Mx at W 300 um). A 30 mV step moves the output node's voltage and with it the sinks' and the copy's currents through their output conductance, 12 to 20 % of gm2 (sensor bench), so gm2 and K_eff, and with them the gain ratio, move with the common mode.
 
@@ -48,11 +48,14 @@ Attempts, each on a what-if copy of the tap with real devices, ac bench at the 2
 | 0 | design as it was | 0.417 dB (ff, -20 C, 1.32 V) | 0.417 dB | -0.62 dB |
 | 1 | ratio array offset of 41 units, diode at 16.9 units | 0.414 dB (ff, 85 C, 1.08 V) | 0.245 dB | -0.32 dB |
 | 2 | NC of 1.75 | 0.475 dB (ss, -20 C, 1.08 V) | 0.381 dB | -0.64 dB |
-| 3 | attempts 1 and 2 (kept) | 0.343 dB (ss, -20 C, 1.08 V) | 0.233 dB | -0.38 dB |
+| 3 | attempts 1 and 2 | 0.343 dB (ss, -20 C, 1.08 V) | 0.233 dB | -0.38 dB |
 | 4 | attempt 3 with an RCODE step of 1/96 of I_F (offset 87) | 0.360 dB (ss, -20 C, 1.08 V) | 0.352 dB | -0.61 dB |
+| 5 | attempt 3 with the ratio target at -0.45 dB (kept) | 0.343 dB (ss, -20 C, 1.08 V) | 0.233 dB | -0.38 dB |
 
 Attempt 1 holds the ratio within 0.005 dB a code through the revisit, but ff then landed on the other RCODE of the step, 0.18 dB above its target, and the hot end went over. Attempt 2 lowers I01's slope by about 0.01 %/K (0.47 %/K at tt), which takes out the cold fall at ff, and raised ss, -20 C to 0.475 dB where ss still landed 0.29 dB high. Attempt 4 lands closer to the target but leaves ss three codes from the bottom of the RCODE range, and it was not kept.
 
+The ac bench between the ends (0, 55 and 70 C at 1.08 and 1.32 V, and 55 C at 1.2 V) found one more miss on the copy of attempt 3. At sf the gain ratio falls from 27 to 55 C and rises again towards 85 C, and sf trimmed to RCODE 4 (-0.68 dB), whose reading at the first FCODE lay 0.21 dB below the -0.5 dB target against 0.22 dB above it for RCODE 5. The flatness was 0.507 dB at sf, 55 C, 1.32 V and 0.432 dB at 70 C, 1.32 V, against 0.222 dB at 55 C, 1.2 V on the design as it was (sf at RCODE 5). Attempt 5 moves the target to -0.45 dB, the middle of the landings that keep each process within the limit over its ends, so sf trims to RCODE 5 (-0.27 dB) and every other process keeps the codes of attempt 3. At sf its flatness is at most 0.276 dB over -20, 27, 55, 70 and 85 C at 1.08, 1.2 and 1.32 V, and the other four processes stay within 0.294 dB between their ends (copy of attempt 3, whose codes they share).
+
 With mismatch, 10 samples trimmed at ff on the copies of attempts 3 and 4 each left one sample over the limit at ff, -20 C, 1.32 V (0.464 and 0.452 dB), and none at the other three ends of ff. On the copy of attempt 3, trim_yield at ss was 39 of 40 (one sample with its two sections 3.5 % apart), thd -34.64 dBc at ss and -34.73 dBc at sf, and noise 200.4 uVrms at tt and 211.0 uVrms at ss, 85 C, 1.08 V. Every operating point of these runs had its reference current between 6.5 and 15.9 uA and VCM between 0.21 and 0.33 V.
 
-Kept: attempt 3, in `cells/freq_dac.spice`. The whole run at aca2f2a gives the same flatness, at most 0.343 dB at the ends of tt, ss and ff (ss, -20 C, 1.08 V) and 0.177 dB at ff, 85 C, 1.32 V. Against the whole run at 4b77b75, f90_drift went from 2.72 to 2.43 %, common_mode_flatness from 0.790 to 0.745 dB, thd from -34.6 to -34.64 dBc, noise from 200.2 to 200.4 uVrms at tt and from 208.0 to 211.0 uVrms at ss, 85 C, function_typical from 2.17 to 2.26 degrees (tt trims 0.09 degrees nearer its phase target), and trim_yield from 40 to 39 of 40. The share of Vgs/R still depends on process, so the tilt at ff spans about 1 dB between its temperature ends, and the landing of the 0.4 dB RCODE step decides how close its ends come to the limit.
+Kept: attempt 5, in `cells/freq_dac.spice` and `retlag/trim.py`. The whole run of attempt 3 at aca2f2a gives the same flatness, at most 0.343 dB at the ends of tt, ss and ff (ss, -20 C, 1.08 V) and 0.177 dB at ff, 85 C, 1.32 V. Against the whole run at 4b77b75, f90_drift went from 2.72 to 2.43 %, common_mode_flatness from 0.790 to 0.745 dB, thd from -34.6 to -34.64 dBc, noise from 200.2 to 200.4 uVrms at tt and from 208.0 to 211.0 uVrms at ss, 85 C, function_typical from 2.17 to 2.26 degrees (tt trims 0.09 degrees nearer its phase target), and trim_yield from 40 to 39 of 40. The share of Vgs/R still depends on process, so the tilt at ff spans about 1 dB between its temperature ends, and the landing of the 0.4 dB RCODE step decides how close its ends come to the limit.
