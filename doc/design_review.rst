@@ -514,7 +514,7 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
      - high
      - Three attempts on M1's size, M2's overdrive and I02 (design note on THD with the split wells); noise has the priority, so THD stays in the pending list.
      - thd bench at every corner; ``make sensor`` prints M2's swing.
-     - failed: thd -34.7 dBc at sf; M2 swings 95 to 115 % of its bias peak to peak at sf, -20 C, 1.08 V (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring)
+     - failed: thd -34.6 dBc at sf; M2 swings 95 to 115 % of its bias peak to peak at sf, -20 C, 1.08 V (sensor bench over the 80 crossings on the schematic, Mx at W 300 um before the floating capacitor and tail were resized for the drawn wiring)
    * - C4
      - An AC-coupled gate capacitor sits near threshold, and f90 drifted 4.9 to 8.6 %.
      - medium
@@ -568,7 +568,7 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
      - low
      - The buffer is the model's third noise stage, and every stage is referred frequency by frequency through the model's response (design note on the model's noise with the buffer).
      - model bench, noise_error_pct and flat_gain_error_pct.
-     - fixed: noise within 0.53 to 0.93 % and flat gain within 0.19 % at the five corners (whole run at aca2f2a), and noise within 0.77 % at ss, 85 C, 1.08 V (model bench run alone at aca2f2a)
+     - fixed: noise within 0.53 to 0.93 % and flat gain within 0.19 % at the five corners (whole run at 9ced0f4), and noise within 0.77 % at ss, 85 C, 1.08 V (model bench run alone at aca2f2a)
    * - D1
      - With M2's gate on the loop, LEVEL needs more room than 1.08 V gives.
      - high
@@ -643,7 +643,7 @@ Each row that the whole run still misses had at least three attempts, each recor
      - Whole-run figure
      - Attempts (design note)
    * - thd
-     - -34.6 dBc at ss
+     - -34.6 dBc at sf
      - M1 at W 60 um, with and without 10 % more tail current; M2 at W 12 um for a higher overdrive; I02 1.3 times with M2's gm held; I02 raised 40 % (THD with the split wells). Revision 2's attempts are in the note on cold THD.
    * - headroom
      - -211 mV at fs, -20 C
@@ -653,4 +653,4 @@ Each row that the whole run still misses had at least three attempts, each recor
      - the same five Mx widths and the I02 rise (the wells' window)
    * - common_mode_flatness
      - 0.745 dB at ss, -20 C, 1.08 V
-     - the ratio reference's slope at NC 1, 1.5, 1.75, 2 and 3, its array offset at 41 units, the trim's ratio target at -0.3, -0.4, -0.5 and -0.6 dB, and I02 raised 20 % (the ratio reference slope; the flatness tilt)
+     - the ratio reference's slope at NC 1, 1.5, 1.75, 2 and 3, its array offset at 41 units, the trim's ratio target at -0.3, -0.4, -0.45, -0.5 and -0.6 dB, and I02 raised 20 % (the ratio reference slope; the flatness tilt)

@@ -19,7 +19,7 @@ The bias block makes VCM and the reference currents, the two DACs turn the codes
 
 ## 1 Results
 
-The table gives each row of the specification from the whole `signoff run signoff/retlag.toml` made on a clean clone at aca2f2a, with both sections drawn and extracted by Magic (capacitance only). The cmfb and headroom rows come from deck benches that instance the section's allpass and cmfb cells on their schematics. The offset and startup decks instance the whole tap, so they simulate the extracted sections too. Each figure is the worst over the row's corners and conditions, and `doc/datasheet.md` gives the bench behind each.
+The table gives each row of the specification from the whole `signoff run signoff/retlag.toml` made on a clean clone at 9ced0f4, with both sections drawn and extracted by Magic (capacitance only). The cmfb and headroom rows come from deck benches that instance the section's allpass and cmfb cells on their schematics. The offset and startup decks instance the whole tap, so they simulate the extracted sections too. Each figure is the worst over the row's corners and conditions, and `doc/datasheet.md` gives the bench behind each.
 
 | Row | Limit | Figure (where) | Status |
 |---|---|---|---|
@@ -27,14 +27,14 @@ The table gives each row of the specification from the whole `signoff run signof
 | f90_drift | at most 6 % | 2.43 % at ss, -20 C, 1.32 V | met |
 | flatness | at most 0.4 dB | 0.343 dB at ss | met |
 | flatness_crossings | at most 0.4 dB | 0.343 dB at ss, -20 C, 1.08 V | met |
-| thd | at most -40 dBc | -34.6 dBc at ss | missed |
+| thd | at most -40 dBc | -34.6 dBc at sf | missed |
 | noise_typical | at most 200 uVrms | 200.4 uVrms at tt | missed |
 | noise_slow_hot | at most 200 uVrms | 211.0 uVrms at ss, 85 C, 1.08 V | missed |
 | trim_yield | at least 0.95 | 0.975 (39 of 40 samples at ss) | met |
 | offset_sigma | at most 4 mV | 2.17 mV at ss | met |
 | power | at most 1.6 mW | 1.423 mW at tt | met |
 | function_typical | at most 2.3 deg | 2.26 deg at tt | met |
-| function_corners | at most 7.1 deg | 3.86 deg at sf | met |
+| function_corners | at most 7.1 deg | 4.17 deg at sf | met |
 | cmfb_phase_margin | at least 55 deg | no crossover at ff, 85 C, 1.32 V, FCODE 31 (schematic) | missed |
 | bias_startup | at least 1 | 1 at every corner | met |
 | model_f90 | at most 3 % | 0.235 % at fs | met |
@@ -47,7 +47,7 @@ The project needs `signoff`, the sign-off command. Its last line is the verdict,
 
 The capacitor of each section is the gate capacitance between the G node and the output, enlarged by a current mirror of ratio K = 1 that senses its current through the follower Mx, after the capacitance multiplier of "Design Considerations of MOS-Only Allpass Filters" (Yildiz, Toker, Kilinc, Ozoguz), section 5. Mx runs at a fixed current that nothing moves. Each Mx sits in its own n-well, which a PMOS capacitor from its own G bootstraps in the band, so the follower keeps 0.96 to 0.98 of its input. Each section's common-mode loop holds its output common mode to its input common mode by setting the DC of both wells through 4 MOhm rhigh feeds, so the level shift moves by body effect alone. Each M2 sits in its own isolated p-well with its bulk on its source. The bias carries a start-up guard, and the ratio DAC takes its current from a reference with its own temperature slope, so that gm1 tracks gm2 with the codes held. The section with its loop is drawn by `layout/section.py`, passes the kit's DRC and an LVS match, and both sections of the tap simulate its extracted netlist.
 
-The model bench (`bench/modelbench.py`) builds the section model of `retlag/model.py` from the operating point of the tap at the codes of reset, reading every transistor by its terminal nets in the extracted netlist, and compares it with section 1's own response and the tap's noise from the same run. In the whole run at aca2f2a the model lies within 0.235 % of the transistors on f90, 0.19 % on flat gain and 0.93 % on input noise at every corner.
+The model bench (`bench/modelbench.py`) builds the section model of `retlag/model.py` from the operating point of the tap at the codes of reset, reading every transistor by its terminal nets in the extracted netlist, and compares it with section 1's own response and the tap's noise from the same run. In the whole run at 9ced0f4 the model lies within 0.235 % of the transistors on f90, 0.19 % on flat gain and 0.93 % on input noise at every corner.
 
 The wells' window at 1.08 V is shorter than the span of settings that the crossings need (Retlag design review findings, E1). The sensor bench over the 80 crossings (`make sensor`, schematic, at Mx at W 300 um, before the floating capacitor and the tail were resized for the drawn wiring) gives settings from -473 to +416 mV, and the spare falls under 20 % of the range at 29 crossings at the cold floor and at 11 at the hot top at 1.08 V. The follower keeps 0.959 to 0.978 of its input, and the flat section gain is 0.58 to 0.79, under its 0.65 target at 16 cold crossings at FCODE 0.
 

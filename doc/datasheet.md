@@ -89,7 +89,7 @@ The procedure takes at most 20 measurements, 14 at tt. It raises `TrimError`, an
 
 ## 6 Electrical characteristics
 
-The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml` on a clean clone at commit aca2f2a). The ac, thd, noise, power, tap and model benches simulate both sections drawn and extracted by Magic (capacitance only), with the bias, DACs and buffer on their schematics. The offset and startup benches are decks that instance the whole tap, so they simulate the extracted sections as well. The cmfb and headroom benches are decks that instance the section's allpass and cmfb cells directly, so their rows come from the schematic. The figure is the worst over every corner and condition of the row.
+The table gives each row of the specification from the whole sign-off run (`signoff run signoff/retlag.toml` on a clean clone at commit 9ced0f4). The ac, thd, noise, power, tap and model benches simulate both sections drawn and extracted by Magic (capacitance only), with the bias, DACs and buffer on their schematics. The offset and startup benches are decks that instance the whole tap, so they simulate the extracted sections as well. The cmfb and headroom benches are decks that instance the section's allpass and cmfb cells directly, so their rows come from the schematic. The figure is the worst over every corner and condition of the row.
 
 | Row | Limit | Figure (where) | Bench | Sections | Status |
 |---|---|---|---|---|---|
@@ -97,18 +97,18 @@ The table gives each row of the specification from the whole sign-off run (`sign
 | f90_drift | at most 6 % | 2.43 % at ss, -20 C, 1.32 V | ac | extracted | met |
 | flatness | at most 0.4 dB | 0.343 dB at ss | ac | extracted | met |
 | flatness_crossings | at most 0.4 dB | 0.343 dB at ss, -20 C, 1.08 V | ac | extracted | met |
-| thd | at most -40 dBc | -34.6 dBc at ss | thd | extracted | missed |
+| thd | at most -40 dBc | -34.6 dBc at sf | thd | extracted | missed |
 | noise_typical | at most 200 uVrms | 200.4 uVrms at tt | noise | extracted | missed |
 | noise_slow_hot | at most 200 uVrms | 211.0 uVrms at ss, 85 C, 1.08 V | noise | extracted | missed |
 | trim_yield | at least 0.95 | 0.975, 39 of 40 samples at ss, 27 C, 1.2 V | ac | extracted | met |
 | offset_sigma | at most 4 mV | 2.17 mV at ss, 27 C, 1.2 V, sigma of 40 samples | offset | extracted | met |
 | power | at most 1.6 mW | 1.423 mW at tt | power | extracted | met |
 | function_typical | at most 2.3 deg | 2.26 deg at tt | tap | extracted | met |
-| function_corners | at most 7.1 deg | 3.86 deg at sf | tap | extracted | met |
+| function_corners | at most 7.1 deg | 4.17 deg at sf | tap | extracted | met |
 | cmfb_phase_margin | at least 55 deg | no crossover at ff, FCODE 31 | cmfb | schematic | missed |
 | bias_startup | at least 1 flag | 1 at every corner | startup | extracted | met |
 | model_f90 | at most 3 % | 0.235 % at fs | model | extracted | met |
-| thd_stretch | at most -46 dBc | -34.6 dBc at ss | thd | extracted | stretch, missed |
+| thd_stretch | at most -46 dBc | -34.6 dBc at sf | thd | extracted | stretch, missed |
 | noise_typical_stretch | at most 120 uVrms | 200.4 uVrms at tt | noise | extracted | stretch, missed |
 | noise_slow_hot_stretch | at most 120 uVrms | 211.0 uVrms at ss, 85 C, 1.08 V | noise | extracted | stretch, missed |
 
@@ -128,7 +128,7 @@ The rows below stand in `signoff/pending`, each with its figure and the design n
 
 | Row | Figure | Cause, in short |
 |---|---|---|
-| thd | -34.6 dBc at ss and -34.7 dBc at sf | M2's current swings 95 to 115 % of its bias peak to peak cold at 50 mV peak, and the split wells raise the section gain that feeds section 2 |
+| thd | -34.6 dBc at ss and sf | M2's current swings 95 to 115 % of its bias peak to peak cold at 50 mV peak, and the split wells raise the section gain that feeds section 2 |
 | noise_typical | 200.4 uVrms at tt | the drawn section's wiring (216 fF between GP and GN, 218 fF between OUTP and OUTN, 100 fF from each G to the other output) lowers each section's flat gain on the extracted netlist, so section 2 and the buffer are referred through less gain |
 | noise_slow_hot | 211.0 uVrms at ss, 85 C, 1.08 V | as noise_typical |
 | cmfb_phase_margin | no crossover at ff, 85 C, 1.32 V, FCODE 31 | the wells sit at the top of their range there and section 1's loop gain is -0.5 dB |
@@ -140,7 +140,7 @@ The rows below stand in `signoff/pending`, each with its figure and the design n
 
 The section model (`retlag/model.py`) solves the node equations of one section, at the sensor's G node, the output, the diode node and the mirror, with the parameters of Retlag Architecture, section 3.1 and the corrections of the allpass paper's section 4 (Cgd1 and Co; gmb2 is zero, since each M2 has its bulk on its source). Each sensor well follows its G node in the band through its bootstrap capacitor and is held by the loop below a corner near 3 kHz. Section 2's input is the load on section 1. The model bench takes every parameter from the operating point of the tap at the codes of reset (FCODE 16, RCODE 8) on the extracted netlist and compares the model with section 1's own AC response in the same run. Its noise is a cascade of section 1, section 2 and the buffer, each stage's own output noise taken from its generators in the same run's .noise and referred to the input frequency by frequency.
 
-The table gives the model's error against the transistors at each corner (model bench in the whole run at aca2f2a).
+The table gives the model's error against the transistors at each corner (model bench in the whole run at 9ced0f4).
 
 | Corner | f90 | Flat gain at 1 MHz | Input noise, 0.5 to 10 MHz |
 |---|---|---|---|
@@ -154,13 +154,13 @@ At ss, 85 C, 1.08 V, the noise rows' condition, the model bench run alone at aca
 
 ## 9 Typical curves
 
-The plots below are drawn by `doc/plots.py` from the runs that `make datasheet` makes, with both sections extracted. Each names its bench and corner in its caption. The ac and thd runs were made at bb6170d, whose ac and thd benches are those of d76007c, and the noise and model runs at d76007c.
+The plots below are drawn by `doc/plots.py` from the runs that `make datasheet` makes, with both sections extracted. Each names its bench and corner in its caption. Every run was made at 9ced0f4.
 
-The tap's response after trim at tt is shown below. Each section turns 90 degrees at 5 MHz and the tap 180 degrees, with a flat gain of -8.76 dB.
+The tap's response after trim at tt is shown below. Each section turns 90 degrees at 5 MHz and the tap 180 degrees, with a flat gain of -8.78 dB.
 
 ![Tap magnitude and phase after trim at tt](tap_response.png)
 
-Each section's 90-degree frequency with the codes held from the trim at 27 C is shown below, at 1.2 V and each process. It stays within 4.93 and 5.10 MHz from -20 to 85 C, against the f90_drift limit of 4.7 to 5.3 MHz.
+Each section's 90-degree frequency with the codes held from the trim at 27 C is shown below, at 1.2 V and each process. It stays within 4.93 and 5.08 MHz from -20 to 85 C, against the f90_drift limit of 4.7 to 5.3 MHz.
 
 ![f90 against temperature at each process](f90_temperature.png)
 
@@ -172,7 +172,7 @@ THD at 2 MHz against the input amplitude is shown below at tt and at the THD row
 
 ![THD against input amplitude](thd_amplitude.png)
 
-The codes that the trim chooses at each process are shown below. FCODE runs from 5 (ff) to 25 (ss) and RCODE from 4 (ss) to 10 (ff), inside both ranges.
+The codes that the trim chooses at each process are shown below. FCODE runs from 5 (ff) to 26 (ss) and RCODE from 4 (ss) to 10 (ff), inside both ranges.
 
 ![Trimmed codes at each process](trim_codes.png)
 

@@ -43,7 +43,7 @@ The record rests on the assumptions below.
 
 <!-- record yield begin -->
 
-Made by `make record-yield` at commit 09640ab, which ran the command below in 164 s.
+Made by `make record-yield` at commit 9ced0f4, which ran the command below in 216 s.
 
     signoff sim signoff/retlag.toml model ac --corner ss,tt --samples 0 -j 2 --out build/records/yield --at vdd=1.2 --at temp=27
 
@@ -58,8 +58,8 @@ The yield over 1000 parts drawn with seed 1234 is given below, each part counted
 
 | Corner | Trimmed FCODE, RCODE | Tap phase per FCODE step | f90 per FCODE step | Section f90 sigma | Difference sigma | Worst section after trim | Parts within limit | Yield |
 |---|---|---|---|---|---|---|---|---|
-| ss, 27 C, 1.2 V | 25, 4 | 0.988 deg | 0.80 % | 0.384 % | 0.532 % | 1.21 % | 1000 of 1000 | 1.000 |
-| tt, 27 C, 1.2 V | 15, 7 | 1.195 deg | 0.98 % | 0.378 % | 0.523 % | 1.25 % | 1000 of 1000 | 1.000 |
+| ss, 27 C, 1.2 V | 26, 4 | 0.909 deg | 0.73 % | 0.384 % | 0.532 % | 1.33 % | 1000 of 1000 | 1.000 |
+| tt, 27 C, 1.2 V | 15, 7 | 1.087 deg | 0.89 % | 0.378 % | 0.524 % | 1.19 % | 1000 of 1000 | 1.000 |
 
 The trim_yield row draws 40 mismatch samples at ss, 27 C, 1.2 V and needs 38 of them. At the model's yield of 1.000, 38 or more pass with a chance of 1.000, and all 40 with a chance of 1.000.
 
@@ -72,15 +72,15 @@ The share of each device group in the sigma of I02 of one half at ss, 27 C, 1.2 
 | md | 4 | 24.0 uA | 1.126 mV | 0.188 % | 14.46 /V | 0.63 | 0.592 % |
 | mr | 14 | 56.9 uA | 0.975 mV | 0.168 % | 11.18 /V |  | 0.504 % |
 | mg | 20 | 81.0 uA | 0.984 mV | 0.261 % | 12.21 /V |  | 0.669 % |
-| m1 | 16 | 39.9 uA | 0.984 mV | 0.261 % | 14.64 /V | 0.65 | 0.320 % |
+| m1 | 16 | 39.9 uA | 0.984 mV | 0.261 % | 14.63 /V | 0.64 | 0.320 % |
 | m2 | 4 | 32.3 uA | 1.007 mV | 0.166 % | 10.46 /V | 0.59 | acts on gm2 alone |
 
 The model's sensitivities of f90 and the inputs of the trim emulation at each corner are listed below.
 
 | Corner | d ln f90 / d ln gm2 | d ln f90 / d ln gm1 | d ln f90 / d ln K_eff | Section phase per unit ln f | Half f90 sigma | f90_sigma_pct of one half | Trimmed f90, sections 1 / 2 | Trim phase residual |
 |---|---|---|---|---|---|---|---|---|
-| ss, 27 C, 1.2 V | -0.240 | +1.290 | -0.530 | 62.1 deg | 0.597 % | 0.152 % | 5.0047 / 5.0095 MHz | -0.092 deg |
-| tt, 27 C, 1.2 V | -0.286 | +1.332 | -0.531 | 61.3 deg | 0.588 % | 0.170 % | 5.0213 / 5.0232 MHz | +0.538 deg |
+| ss, 27 C, 1.2 V | -0.239 | +1.289 | -0.530 | 62.1 deg | 0.596 % | 0.152 % | 5.0123 / 5.0171 MHz | +0.094 deg |
+| tt, 27 C, 1.2 V | -0.288 | +1.333 | -0.531 | 61.3 deg | 0.590 % | 0.171 % | 5.0175 / 5.0194 MHz | +0.446 deg |
 
 <!-- record yield end -->
 
@@ -92,7 +92,7 @@ The model bench compares the model with section 1's own AC response in the same 
 
 <!-- record temperature begin -->
 
-Made by `make record-temperature` at commit 1fd47e7, which ran the command below in 907 s.
+Made by `make record-temperature` at commit 9ced0f4, which ran the command below in 1186 s.
 
     signoff sim signoff/retlag.toml model --corner tt,ss,ff,sf,fs --samples 0 -j 2 --out build/records/temperature --at vdd=1.2 --at temp=-20,0,27,55,85
 
@@ -100,31 +100,31 @@ Section 1's 90-degree frequency from the model and from the transistors at each 
 
 | Process | Temperature | f90 model | f90 transistors | Error | Within 3 % | Flat gain error |
 |---|---|---|---|---|---|---|
-| tt | -20 C | 5.1588 MHz | 5.1481 MHz | 0.209 % | yes | 0.167 % |
-| tt | 0 C | 5.1402 MHz | 5.1293 MHz | 0.212 % | yes | 0.170 % |
-| tt | 27 C | 5.1463 MHz | 5.1353 MHz | 0.215 % | yes | 0.171 % |
-| tt | 55 C | 5.1804 MHz | 5.1692 MHz | 0.216 % | yes | 0.169 % |
-| tt | 85 C | 5.2086 MHz | 5.1989 MHz | 0.186 % | yes | 0.154 % |
-| ss | -20 C | 4.9523 MHz | 4.9416 MHz | 0.216 % | yes | 0.155 % |
-| ss | 0 C | 4.9142 MHz | 4.9033 MHz | 0.222 % | yes | 0.160 % |
-| ss | 27 C | 4.8949 MHz | 4.8839 MHz | 0.226 % | yes | 0.163 % |
-| ss | 55 C | 4.9046 MHz | 4.8934 MHz | 0.228 % | yes | 0.162 % |
-| ss | 85 C | 4.9366 MHz | 4.9254 MHz | 0.227 % | yes | 0.158 % |
+| tt | -20 C | 5.1712 MHz | 5.1604 MHz | 0.209 % | yes | 0.166 % |
+| tt | 0 C | 5.1429 MHz | 5.1320 MHz | 0.212 % | yes | 0.170 % |
+| tt | 27 C | 5.1384 MHz | 5.1274 MHz | 0.215 % | yes | 0.172 % |
+| tt | 55 C | 5.1637 MHz | 5.1525 MHz | 0.216 % | yes | 0.170 % |
+| tt | 85 C | 5.1848 MHz | 5.1751 MHz | 0.187 % | yes | 0.156 % |
+| ss | -20 C | 4.9768 MHz | 4.9661 MHz | 0.214 % | yes | 0.153 % |
+| ss | 0 C | 4.9281 MHz | 4.9172 MHz | 0.221 % | yes | 0.159 % |
+| ss | 27 C | 4.8969 MHz | 4.8858 MHz | 0.226 % | yes | 0.162 % |
+| ss | 55 C | 4.8967 MHz | 4.8855 MHz | 0.229 % | yes | 0.162 % |
+| ss | 85 C | 4.9205 MHz | 4.9093 MHz | 0.228 % | yes | 0.159 % |
 | ff | -20 C | 5.4053 MHz | 5.3944 MHz | 0.203 % | yes | 0.186 % |
-| ff | 0 C | 5.4092 MHz | 5.3981 MHz | 0.205 % | yes | 0.189 % |
-| ff | 27 C | 5.4449 MHz | 5.4337 MHz | 0.207 % | yes | 0.191 % |
-| ff | 55 C | 5.4804 MHz | 5.4703 MHz | 0.184 % | yes | 0.183 % |
-| ff | 85 C | 5.5034 MHz | 5.4970 MHz | 0.116 % | yes | 0.156 % |
-| sf | -20 C | 5.2589 MHz | 5.2492 MHz | 0.183 % | yes | 0.151 % |
-| sf | 0 C | 5.2420 MHz | 5.2322 MHz | 0.187 % | yes | 0.153 % |
-| sf | 27 C | 5.2469 MHz | 5.2371 MHz | 0.187 % | yes | 0.153 % |
-| sf | 55 C | 5.1844 MHz | 5.1788 MHz | 0.107 % | yes | 0.118 % |
-| sf | 85 C | 5.2307 MHz | 5.2262 MHz | 0.088 % | yes | 0.104 % |
-| fs | -20 C | 5.0587 MHz | 5.0469 MHz | 0.234 % | yes | 0.184 % |
-| fs | 0 C | 5.0373 MHz | 5.0255 MHz | 0.236 % | yes | 0.188 % |
-| fs | 27 C | 5.0414 MHz | 5.0294 MHz | 0.238 % | yes | 0.190 % |
-| fs | 55 C | 5.0749 MHz | 5.0627 MHz | 0.240 % | yes | 0.190 % |
-| fs | 85 C | 5.1369 MHz | 5.1247 MHz | 0.239 % | yes | 0.189 % |
+| ff | 0 C | 5.4007 MHz | 5.3897 MHz | 0.205 % | yes | 0.189 % |
+| ff | 27 C | 5.4272 MHz | 5.4160 MHz | 0.207 % | yes | 0.192 % |
+| ff | 55 C | 5.4551 MHz | 5.4451 MHz | 0.184 % | yes | 0.184 % |
+| ff | 85 C | 5.4724 MHz | 5.4660 MHz | 0.117 % | yes | 0.157 % |
+| sf | -20 C | 5.2761 MHz | 5.2665 MHz | 0.182 % | yes | 0.150 % |
+| sf | 0 C | 5.2492 MHz | 5.2394 MHz | 0.187 % | yes | 0.153 % |
+| sf | 27 C | 5.2430 MHz | 5.2332 MHz | 0.187 % | yes | 0.153 % |
+| sf | 55 C | 5.1712 MHz | 5.1656 MHz | 0.107 % | yes | 0.118 % |
+| sf | 85 C | 5.2103 MHz | 5.2057 MHz | 0.088 % | yes | 0.105 % |
+| fs | -20 C | 5.0660 MHz | 5.0542 MHz | 0.234 % | yes | 0.184 % |
+| fs | 0 C | 5.0355 MHz | 5.0236 MHz | 0.236 % | yes | 0.188 % |
+| fs | 27 C | 5.0294 MHz | 5.0174 MHz | 0.240 % | yes | 0.191 % |
+| fs | 55 C | 5.0548 MHz | 5.0427 MHz | 0.240 % | yes | 0.192 % |
+| fs | 85 C | 5.1102 MHz | 5.0980 MHz | 0.239 % | yes | 0.191 % |
 
 The error runs from 0.088 % (sf, 85 C, 1.2 V) to 0.240 % (fs, 55 C, 1.2 V). The model_f90 limit of 3 % holds at all 25 points.
 
@@ -136,7 +136,7 @@ The model's density refers three stages to the input, frequency by frequency. Se
 
 <!-- record noise begin -->
 
-Made by `make record-noise` at commit 1fd47e7, which ran the commands below in 141 s.
+Made by `make record-noise` at commit 9ced0f4, which ran the commands below in 214 s.
 
     signoff sim signoff/retlag.toml model --corner tt --samples 0 -j 1 --out build/records/noise_tt
 
@@ -146,19 +146,19 @@ The input-referred noise density of the model (both sections and the buffer) and
 
 | Frequency | Model, tt, 27 C, 1.2 V | Transistors, tt, 27 C, 1.2 V | Model, ss, 85 C, 1.08 V | Transistors, ss, 85 C, 1.08 V |
 |---|---|---|---|---|
-| 0.2 MHz | 108.6 | 109.1 | 107.2 | 107.5 |
-| 0.5 MHz | 90.8 | 91.2 | 89.4 | 89.7 |
-| 1 MHz | 83.3 | 83.7 | 82.0 | 82.3 |
-| 2 MHz | 76.5 | 77.0 | 76.0 | 76.3 |
-| 5 MHz | 60.5 | 61.1 | 62.2 | 62.8 |
+| 0.2 MHz | 109.1 | 109.6 | 108.2 | 108.6 |
+| 0.5 MHz | 91.3 | 91.7 | 90.3 | 90.5 |
+| 1 MHz | 83.7 | 84.1 | 82.8 | 83.1 |
+| 2 MHz | 76.8 | 77.3 | 76.6 | 77.0 |
+| 5 MHz | 60.6 | 61.2 | 62.5 | 63.0 |
 | 10 MHz | 43.7 | 44.3 | 46.8 | 47.5 |
-| 20 MHz | 32.9 | 33.6 | 36.6 | 37.5 |
+| 20 MHz | 32.9 | 33.6 | 36.6 | 37.4 |
 
 The figures integrated from 0.5 to 10 MHz, as the model bench prints them, are listed below.
 
 | Condition | Model | Transistors | Model against transistors |
 |---|---|---|---|
-| tt, 27 C, 1.2 V | 193.1 uVrms | 194.7 uVrms | -0.8 % |
-| ss, 85 C, 1.08 V | 196.5 uVrms | 198.0 uVrms | -0.8 % |
+| tt, 27 C, 1.2 V | 193.6 uVrms | 195.2 uVrms | -0.8 % |
+| ss, 85 C, 1.08 V | 197.5 uVrms | 199.1 uVrms | -0.8 % |
 
 <!-- record noise end -->

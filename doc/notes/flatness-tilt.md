@@ -56,6 +56,6 @@ Attempt 1 holds the ratio within 0.005 dB a code through the revisit, but ff the
 
 The ac bench between the ends (0, 55 and 70 C at 1.08 and 1.32 V, and 55 C at 1.2 V) found one more miss on the copy of attempt 3. At sf the gain ratio falls from 27 to 55 C and rises again towards 85 C, and sf trimmed to RCODE 4 (-0.68 dB), whose reading at the first FCODE lay 0.21 dB below the -0.5 dB target against 0.22 dB above it for RCODE 5. The flatness was 0.507 dB at sf, 55 C, 1.32 V and 0.432 dB at 70 C, 1.32 V, against 0.222 dB at 55 C, 1.2 V on the design as it was (sf at RCODE 5). Attempt 5 moves the target to -0.45 dB, the middle of the landings that keep each process within the limit over its ends, so sf trims to RCODE 5 (-0.27 dB) and every other process keeps the codes of attempt 3. At sf its flatness is at most 0.276 dB over -20, 27, 55, 70 and 85 C at 1.08, 1.2 and 1.32 V, and the other four processes stay within 0.294 dB between their ends (copy of attempt 3, whose codes they share).
 
-With mismatch, 10 samples trimmed at ff on the copies of attempts 3 and 4 each left one sample over the limit at ff, -20 C, 1.32 V (0.464 and 0.452 dB), and none at the other three ends of ff. On the copy of attempt 3, trim_yield at ss was 39 of 40 (one sample with its two sections 3.5 % apart), thd -34.64 dBc at ss and -34.73 dBc at sf, and noise 200.4 uVrms at tt and 211.0 uVrms at ss, 85 C, 1.08 V. Every operating point of these runs had its reference current between 6.5 and 15.9 uA and VCM between 0.21 and 0.33 V.
+With mismatch, 10 samples trimmed at ff on the copies of attempts 3 and 4 each left one sample over the limit at ff, -20 C, 1.32 V (0.464 and 0.452 dB), and none at the other three ends of ff. These samples were not run again with the target of attempt 5. On the copy of attempt 3, trim_yield at ss was 39 of 40 (one sample with its two sections 3.5 % apart), thd -34.64 dBc at ss and -34.73 dBc at sf, and noise 200.4 uVrms at tt and 211.0 uVrms at ss, 85 C, 1.08 V. Every operating point of these runs had its reference current between 6.5 and 15.9 uA and VCM between 0.21 and 0.33 V.
 
-Kept: attempt 5, in `cells/freq_dac.spice` and `retlag/trim.py`. The whole run of attempt 3 at aca2f2a gives the same flatness, at most 0.343 dB at the ends of tt, ss and ff (ss, -20 C, 1.08 V) and 0.177 dB at ff, 85 C, 1.32 V. Against the whole run at 4b77b75, f90_drift went from 2.72 to 2.43 %, common_mode_flatness from 0.790 to 0.745 dB, thd from -34.6 to -34.64 dBc, noise from 200.2 to 200.4 uVrms at tt and from 208.0 to 211.0 uVrms at ss, 85 C, function_typical from 2.17 to 2.26 degrees (tt trims 0.09 degrees nearer its phase target), and trim_yield from 40 to 39 of 40. The share of Vgs/R still depends on process, so the tilt at ff spans about 1 dB between its temperature ends, and the landing of the 0.4 dB RCODE step decides how close its ends come to the limit.
+Kept: attempt 5, in `cells/freq_dac.spice` and `retlag/trim.py`. The whole run at 9ced0f4 gives a flatness of at most 0.343 dB at the ends of tt, ss and ff (ss, -20 C, 1.08 V), 0.233 dB at ff, -20 C, 1.32 V and 0.243 dB at sf, -20 C, 1.08 V. Against the whole run at 4b77b75, f90_drift went from 2.72 to 2.43 %, common_mode_flatness from 0.790 to 0.745 dB, thd from -34.6 dBc to -34.61 dBc (sf) and -34.64 dBc (ss), noise from 200.2 to 200.4 uVrms at tt and from 208.0 to 211.0 uVrms at ss, 85 C, function_typical from 2.17 to 2.26 degrees (tt trims 0.09 degrees nearer its phase target), function_corners from 4.72 to 4.17 degrees, and trim_yield from 40 to 39 of 40. The whole run of attempt 3 at aca2f2a gave the same figures but at sf. The share of Vgs/R still depends on process, so the tilt at ff spans about 1 dB between its temperature ends, and the landing of the 0.4 dB RCODE step decides how close its ends come to the limit.
