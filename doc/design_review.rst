@@ -626,7 +626,7 @@ The second build was reviewed with the cell netlists, the notes, the pending lis
    * - F2
      - Codes held, flatness was 0.417 dB at ff, -20 C, 1.32 V.
      - medium
-     - Ratio array offset 41 units and NC 1.75 (design note on the flatness tilt).
+     - Ratio array offset 41 units, NC 1.75, ratio target -0.45 dB (flatness tilt note).
      - ac bench at the supply and temperature ends.
      - fixed: worst 0.343 dB (whole run)
 
